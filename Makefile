@@ -1,0 +1,29 @@
+# pavcsa
+
+CONFIG := signoff/pavcsa.toml
+
+.PHONY: all channel test signoff clean
+
+all: channel
+
+# whole channel at the typical corner
+channel:
+	signoff sim $(CONFIG) channel --corner tt --samples 0
+
+# whole sign-off run on every configuration
+test: signoff
+
+signoff: build
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "make: signoff run $$config"; \
+	  start=$$(date +%s); \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
+	  echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while designing a block, with its cause and its fix.
+Figures come from schematic runs at the typical corner unless stated otherwise.
+
+Core
+----
+
+PMOS cascode bias collapsed
+  The low-voltage cascode diode (pfet_01v8, W=2, L=4) could not carry 20 uA below
+  1.8 V, so its gate fell to 56 mV and the fold node rose until the 1.9 mA source
+  left saturation. The diode was shortened to L=1 and the cascode widened to
+  W=400, which puts the fold node near 1.48 V.
+
+Fold current source short of 1.9 mA
+  The source device sees a smaller drain voltage than its diode master, so it
+  delivered 1.72 mA and the input device ran at 1.1 mA. The source was widened to
+  W=840, giving 1.9 mA and 1.29 mA in the input device.
+
+Shaper1
+-------
+
+Cascode gates at the wrong level
+  The PMOS cascode diode (W=1, L=3) dropped 1.6 V because pfet_01v8 has a
+  threshold near 1.0 V, which held the output below 0.7 V. A shorter diode (L=2)
+  put the fold node at 1.50 V. A weaker NMOS cascode diode took the sink out of
+  triode.
+
+Trim switches lengthened the time constant
+  Each closed transmission gate adds about 450 ohm in series with R1, so code 0
+  came out 3.5% slow. The equivalent poly length was moved from the base resistor
+  into each switched segment.
+
+Peak changes with the trim code
+  C1 scales with the square root of the step, so at one process corner the charge
+  gain moves by about +7% at code 0 and -10% at code 7. This is intended, because
+  the code follows the MIM and poly spread, which moves Cpz and C1 together, but a
+  production trim must be read with this in mind.
+
+Shaper2
+-------
+
+Cascode biases
+  The PMOS cascode gate came out at 0.13 V with a weak pfet_01v8 diode, and the
+  NMOS cascode gate at 1.17 V left the fold nodes 0.36 V of room. Both diodes were
+  resized (W=2, L=1 and W=1, L=2).
+
+Output common mode low
+  The CMFB amplifier with diode loads has a gain near one, so channel-length
+  modulation left the outputs 20 to 33 mV low. A wider CMFB pair and trimmed fixed
+  sinks bring the common mode to 0.905 V. A higher-gain CMFB amplifier is the
+  proper fix and is still open.
+
+Reference
+---------
+
+Headroom with pfet_01v8
+  The mirrors need about 1.18 V of source-gate voltage with pfet_01v8 at L=2,
+  which starved the cascodes at 1.7 V. Every mirror uses pfet_01v8_lvt.
+
+Start-up circuit never released
+  The sense pull-down was as strong as the sense PMOS, so the kick device kept
+  injecting 3.3 uA. The sense PMOS is now a full unit and the pull-down is two long
+  devices in series, which also cured an operating point that failed at ss.
+
+Long devices without a model bin
+  nfet_01v8 at L=40 has no model bin. Long devices are stacks of shorter ones.
+
+Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
+and 1.7 V, so the start-up circuit is needed.
