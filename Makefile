@@ -2,6 +2,10 @@
 
 CONFIG := signoff/pavcsa.toml
 
+# keep signoff's exit code through tee
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 .PHONY: all channel test signoff clean
 
 all: channel

@@ -47,7 +47,6 @@ reset
 option temp=27
 tran 0.5n 2.3u 1.5u 2n
 let vd = v(outp) - v(outn)
-meas tran trim_base avg vd from=1.8u to=1.99u
 meas tran trim_tpeak max_at vd from=2u to=2.3u
 let trim_tp = (trim_tpeak - 2u)*1e9
 let code = floor((70/trim_tp - 0.76)/0.08 + 0.5)

@@ -13,7 +13,7 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 ## Results
 
-Schematic figures from `signoff run signoff/pavcsa.toml` at this commit (every block simulated from its SPICE netlist, no layout). The worst value over the five corners is given, and over 20 mismatch samples where the row has them.
+Schematic figures from `signoff run signoff/pavcsa.toml` in the CI run on a clean clone of commit 50dcc1a (every block simulated from its SPICE netlist, no layout). The worst value over the five corners is given, and over 20 mismatch samples where the row has them.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
