@@ -6,7 +6,7 @@ CONFIG := signoff/pavcsa.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all channel test signoff clean
+.PHONY: all channel test check signoff clean
 
 all: channel
 
@@ -14,8 +14,11 @@ all: channel
 channel:
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
-# whole sign-off run on every configuration
-test: signoff
+# measurement scripts, then the whole sign-off run
+test: check signoff
+
+check:
+	python3 -m unittest discover -s tests -v
 
 signoff: build
 	@set -e; for config in signoff/*.toml; do \

@@ -1,4 +1,5 @@
 * pavcsa channel testbench
+.include ../spice/inv.spice
 .include ../spice/reference.spice
 .include ../spice/core.spice
 .include ../spice/shaper1.spice

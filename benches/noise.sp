@@ -1,0 +1,60 @@
+* pavcsa noise testbench
+.include ../spice/reference.spice
+.include ../spice/core.spice
+.include ../spice/shaper1.spice
+.include ../spice/shaper2.spice
+.include ../spice/pavcsa.spice
+.include stimulus.inc
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* Keep the Sparse solver, because KLU gives wrong .noise results.
+.options sparse
+
+xdut vdd 0 in range tp0 tp1 tp2 outp outn pavcsa
+
+.control
+source benches/trim.ngc
+
+* 10 pF detector, 2 fC at 2 us, no range change
+alterparam cdet=10p
+alterparam rswitch=0
+alterparam q1=2f
+alterparam q2=0
+
+* Leave every vector saved. A save line ahead of the noise analysis drops its
+* vectors, and the loop would put the first range's save ahead of the second
+* range's noise.
+foreach highrange 0 1
+  if $highrange eq 1
+    set rangename = high
+  else
+    set rangename = low
+  end
+  alterparam rstart=$highrange
+  reset
+
+  * gain per electron
+  tran 0.5n 2.4u 0 2n
+  let wave = v(outp) - v(outn)
+  let pulse_at = 2u
+  let pulse_end = 2.4u
+  source benches/pulse.ngc
+  let volts_per_electron = pl_amp*1.602176634e-19/2f
+  set electron_volts = $&volts_per_electron
+  echo "noise: $rangename range, $electron_volts V per electron"
+
+  * integrated output noise
+  source benches/opcheck.ngc
+  alter @iin[acmag] = 1
+  noise v(outp,outn) iin dec 20 1k 1g 1
+  let enc = onoise_total/$electron_volts
+  echo "enc_$rangename = $&enc"
+
+  * per-device contributions for the ranking
+  set filetype = ascii
+  write noise_{$rangename}.raw
+  destroy all
+end
+.endc
+
+.end
