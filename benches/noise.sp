@@ -1,4 +1,5 @@
 * pavcsa noise testbench
+.include ../spice/inv.spice
 .include ../spice/reference.spice
 .include ../spice/core.spice
 .include ../spice/shaper1.spice
@@ -40,14 +41,20 @@ foreach highrange 0 1
   let pulse_end = 2.4u
   source benches/pulse.ngc
   let volts_per_electron = pl_amp*1.602176634e-19/2f
-  set electron_volts = $&volts_per_electron
-  echo "noise: $rangename range, $electron_volts V per electron"
+
+  * Carry the gain in a variable, because the vector stays in the transient's
+  * plot once the operating point and noise analyses add theirs.
+  set gain = $&volts_per_electron
+  echo "noise: $rangename range, $gain V per electron"
 
   * integrated output noise
   source benches/opcheck.ngc
+
+  * Give the charge source an AC magnitude, without which the noise analysis
+  * refuses it as its input. The output noise does not depend on it.
   alter @iin[acmag] = 1
   noise v(outp,outn) iin dec 20 1k 1g 1
-  let enc = onoise_total/$electron_volts
+  let enc = onoise_total/$gain
   echo "enc_$rangename = $&enc"
 
   * per-device contributions for the ranking
