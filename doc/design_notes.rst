@@ -69,3 +69,34 @@ Long devices without a model bin
 
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
+
+Testbenches
+-----------
+
+Operating point taken from a transient
+  When Newton, gmin and source stepping all fail, ngspice runs a transient and
+  takes wherever it ends as the operating point, with only a note in the log.
+  The noise and loops benches turn this fallback off before their operating point
+  and check the rest levels, so a missing or false operating point fails the run.
+  With the fallback off, the whole channel converges by dynamic gmin stepping at
+  all five corners. The failure seen in the review of the first landing was not
+  reproduced, and its cause is not known.
+
+Peaking time in steps of the time grid
+  The transient allows 2 ns steps, and the largest sample was taken as the peak,
+  so peaking times came in steps of about 2 ns. The peak is now interpolated by a
+  parabola through the largest sample and its two neighbours. At tt the peaking
+  time moved from 75.3 to 75.5 ns on the high range and from 77.5 to 78.1 ns on the
+  low range.
+
+Trim code lost
+  The first shared trim script cleared every vector before applying the chosen
+  code, so alterparam received an empty value. The code is now applied before the
+  vectors are cleared.
+
+Noise input refused
+  The charge source has no AC magnitude, and ngspice refuses such a source as the
+  noise input with a misleading message about iterations. The noise bench gives it
+  an AC magnitude with alter, which leaves the output noise unchanged. The source
+  keeps no AC magnitude in the shared stimulus, because the loops bench must not
+  inject at the input.
