@@ -13,7 +13,7 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 ## Results
 
-Schematic figures from `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 7ef5835 (every block simulated from its SPICE netlist, no layout). The whole CI run took 82 s on 8 cores, and one channel run takes about 14 s. The worst value over the five corners is given, and over 20 mismatch samples where the row has them. The margin is the distance to the limit, negative where the row is missed.
+Schematic figures from `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 7ef5835 (every block simulated from its SPICE netlist, no layout). The whole CI run took 82 s on 8 cores, and one channel run takes about 14 s (`signoff sim signoff/pavcsa.toml channel --corner tt --samples 0`). The worst value over the five corners is given, and over 20 mismatch samples where the row has them. The margin is the distance to the limit, negative where the row is missed.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
