@@ -22,18 +22,29 @@ def run_deck(name, timeout=120):
     return done.stdout + done.stderr
 
 
-def value(text, name):
-    """The last 'name = number' that a deck printed. Fails where there is none."""
-    found = None
+def values(text, name):
+    """Every 'name = number' that a deck printed, in order."""
+    found = []
     for line in text.splitlines():
         words = line.split("=")
         if len(words) == 2 and words[0].strip() == name:
-            found = float(words[1].split()[0])
-    if found is None:
-        raise AssertionError(f"the deck printed no {name}:\n{text[-2000:]}")
+            found.append(float(words[1].split()[0]))
     return found
+
+
+def value(text, name):
+    """The last 'name = number' that a deck printed. Fails where there is none."""
+    found = values(text, name)
+    if not found:
+        raise AssertionError(f"the deck printed no {name}:\n{text[-2000:]}")
+    return found[-1]
 
 
 def errors(text):
     """Lines that ngspice or a script printed as errors."""
     return [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+
+
+def has_error(text, words):
+    """Whether an error line names these words."""
+    return any(words in line for line in errors(text))

@@ -2,7 +2,7 @@
 
 import unittest
 
-from ngspice_run import errors, run_deck, value
+from ngspice_run import errors, has_error, run_deck, value
 
 
 class Linearity(unittest.TestCase):
@@ -17,7 +17,7 @@ class Linearity(unittest.TestCase):
     def test_two_points_fail(self):
         print("inl: two points", flush=True)
         text = run_deck("inl_short.sp")
-        self.assertTrue(any("three points" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "three points"))
 
 
 if __name__ == "__main__":

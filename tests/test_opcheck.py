@@ -2,7 +2,7 @@
 
 import unittest
 
-from ngspice_run import errors, run_deck, value
+from ngspice_run import errors, has_error, run_deck, value
 
 
 class OperatingPoint(unittest.TestCase):
@@ -17,12 +17,12 @@ class OperatingPoint(unittest.TestCase):
     def test_stuck_output_fails(self):
         print("opcheck: one output at the supply", flush=True)
         text = run_deck("opcheck_stuck.sp")
-        self.assertTrue(any("not the channel at rest" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "not the channel at rest"))
 
     def test_missing_solution_fails(self):
         print("opcheck: node with no DC path", flush=True)
         text = run_deck("opcheck_none.sp")
-        self.assertTrue(any("operating point" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "operating point"))
         self.assertNotIn("Transient op finished", text)
 
 

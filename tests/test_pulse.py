@@ -2,7 +2,7 @@
 
 import unittest
 
-from ngspice_run import errors, run_deck, value
+from ngspice_run import errors, has_error, run_deck, value, values
 
 
 class Peak(unittest.TestCase):
@@ -17,7 +17,7 @@ class Peak(unittest.TestCase):
     def test_larger_of_two_in_both_orders(self):
         print("peak: two peaks, both orders", flush=True)
         text = run_deck("peak_pair.sp")
-        times = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("order_time")]
+        times = values(text, "order_time")
         self.assertEqual(len(times), 2)
         self.assertAlmostEqual(times[0] * 1e9, 2200, delta=0.1)
         self.assertAlmostEqual(times[1] * 1e9, 2050, delta=0.1)
@@ -30,7 +30,7 @@ class Peak(unittest.TestCase):
     def test_window_outside_the_run_fails(self):
         print("peak: window outside the run", flush=True)
         text = run_deck("peak_empty.sp")
-        self.assertTrue(any("peak window" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "peak window"))
 
 
 class Pulse(unittest.TestCase):

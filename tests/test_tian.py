@@ -4,7 +4,7 @@ import cmath
 import math
 import unittest
 
-from ngspice_run import errors, run_deck, value
+from ngspice_run import errors, has_error, run_deck, value, values
 
 
 def loop_gain(frequency, gain, high_pass, low_pass):
@@ -50,7 +50,7 @@ class Margin(unittest.TestCase):
     def test_positive_feedback_is_refused(self):
         print("tian: sign swapped", flush=True)
         text = run_deck("tian_positive.sp")
-        self.assertTrue(any("positive" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "positive"))
         self.assertEqual(value(text, "margin"), 0)
 
     def test_worse_of_two_crossings_in_both_orders(self):
@@ -58,11 +58,7 @@ class Margin(unittest.TestCase):
         cases = [([1e3, 1e3], [1e6, 1e8]), ([1e3, 1e-3], [1e6, 1e6])]
         text = run_deck("tian_two_crossings.sp")
         self.assertEqual(errors(text), [])
-        printed = {}
-        for line in text.splitlines():
-            words = line.split("=")
-            if len(words) == 2 and words[0].strip() in ("order_margin", "order_crossing"):
-                printed.setdefault(words[0].strip(), []).append(float(words[1]))
+        printed = {name: values(text, name) for name in ("order_margin", "order_crossing")}
         self.assertEqual(len(printed["order_margin"]), 2)
         for k, (high_pass, low_pass) in enumerate(cases):
             found = margins(10, high_pass, low_pass)
@@ -75,12 +71,12 @@ class Margin(unittest.TestCase):
     def test_gain_below_unity_fails(self):
         print("tian: loop gain never reaches 1", flush=True)
         text = run_deck("tian_below.sp")
-        self.assertTrue(any("never reaches 1" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "never reaches 1"))
 
     def test_gain_above_unity_at_the_end_fails(self):
         print("tian: loop gain above 1 at 10 GHz", flush=True)
         text = run_deck("tian_above.sp")
-        self.assertTrue(any("end of the sweep" in line for line in errors(text)))
+        self.assertTrue(has_error(text, "end of the sweep"))
 
 
 if __name__ == "__main__":
