@@ -6,7 +6,7 @@ CONFIG := signoff/pavcsa.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all channel test check signoff crossings clean
+.PHONY: all channel test check layout signoff crossings clean
 
 all: channel
 
@@ -20,7 +20,15 @@ test: check signoff
 check:
 	python3 -m unittest discover -s tests -v
 
-signoff: build
+# core layout, drawn from the kit's generators into build/layout/core.gds
+layout: build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+
+# picture of the core layout for the documents
+doc/core_layout.png: layout
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds $@
+
+signoff: build layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "make: signoff run $$config"; \

@@ -100,10 +100,4 @@ xmq4 rep_f vgf pzq vss core_mos
 xmq5 rep_f vgf pzq vss core_mos
 xmq6 rep_f vgf pzq vss core_mos
 
-* estimated wire loads
-cw_in in vss 80f
-cw_csa csa_a vss 60f
-cw_fold fold vss 40f
-cw_pz pz vss 40f
-
 .ends core

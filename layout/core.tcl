@@ -1,0 +1,545 @@
+# pavcsa core layout
+
+# set spacings in um
+set margin 30.0
+set track_pitch 1.0
+set bus_pitch 1.2
+set device_gap 2.2
+set stub_reach 0.6
+
+# Tracks stack upwards and buses leftwards in this order, which puts the input
+# between quiet nets. A net that is not listed goes last.
+set net_order {vss in vdd ibc vbnc vbpc pd0 pd1 vgf vgfh range rangeb rangeh tmid cfh
+    rep_f rep_a rfold rnx fold nx csa_a csa_f pz pzq}
+
+set y_cursor 0.0
+set stubs {}
+set tracks {}
+set rails {}
+
+# convert um to the 5 nm internal unit
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# draw a via with the kit's metal extensions
+proc via {kind x y} {
+    set half [expr {[dict get {via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
+    box values [grid [expr {$x - $half}]] [grid [expr {$y - $half}]] \
+        [grid [expr {$x + $half}]] [grid [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+# join metal2 to metal4
+proc via2to4 {x y} {
+    via via2 $x $y
+    centred m3 $x $y 0.5 0.5
+    via via3 $x $y
+}
+
+# reserve a vertical metal3 run
+proc claim {net x y0 y1} {
+    global stubs
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    foreach stub $stubs {
+        lassign $stub other other_x other_y0 other_y1
+        if {abs($x - $other_x) < 0.8 && $y0 < $other_y1 + 0.4 && $other_y0 < $y1 + 0.4} {
+            error "metal3 run of $net at x = $x um clashes with $other at x = $other_x um"
+        }
+    }
+    lappend stubs [list $net $x $y0 $y1]
+}
+
+# place a cell by its origin
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]i [grid $y]i
+    identify $name
+}
+
+# measure a cell's half width and height
+proc measure {cell} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+    lassign [box values] x0 y0 x1 y1
+    delete
+    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+}
+
+# A row sits on its supply rail under a routing channel. Each terminal rises on
+# metal3 to its net's metal2 track in the channel, or drops to the rail.
+
+# start a row
+proc row_begin {supply} {
+    global row y_cursor margin
+    array set row [list supply $supply base $y_cursor x $margin top $y_cursor ring_top $y_cursor up {}]
+}
+
+# advance past a device
+proc row_grow {right top ring_top} {
+    global row device_gap
+    set row(x) [expr {$right + $device_gap}]
+    set row(top) [expr {max($row(top), $top)}]
+    set row(ring_top) [expr {max($row(ring_top), $ring_top)}]
+}
+
+# ask for a rise to the channel
+proc rise {net x y {layer m2}} {
+    global row
+    lappend row(up) [list $net $x $y $layer]
+}
+
+# drop to the rail
+proc drop {net x y} {
+    global row
+    claim $net $x $row(base) $y
+    via via2 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {$row(base) - 0.6}] [expr {$x + 0.21}] [expr {$y + 0.2}]
+}
+
+# finish a row with its rail, well and channel
+proc row_end {} {
+    global row y_cursor margin track_pitch net_order tracks rails
+    set left [expr {$margin - 1.0}]
+    set right [expr {$row(x) - 1.0}]
+    set base $row(base)
+    if {$row(supply) ne ""} {
+        foreach layer {m1 m2} {rect $layer $left [expr {$base - 1.3}] $right [expr {$base + 0.1}]}
+        rect m3 0 [expr {$base - 1.3}] $right [expr {$base + 0.1}]
+        rect via1 $left [expr {$base - 1.2}] $right [expr {$base - 0.2}]
+        rect via2 $left [expr {$base - 1.2}] $right [expr {$base - 0.2}]
+        lappend rails [list $row(supply) [expr {$base - 0.6}]]
+    }
+    if {$row(supply) eq "vdd"} {
+        rect nwell [expr {$margin - 0.5}] [expr {$base - 0.5}] [expr {$right - 0.7}] [expr {$row(ring_top) + 0.5}]
+    }
+
+    # assign a track to each net
+    set nets {}
+    foreach request $row(up) {lappend nets [lindex $request 0]}
+    set used {}
+    foreach net [concat $net_order $nets] {
+        if {$net in $nets && $net ni $used} {lappend used $net}
+    }
+    set y [expr {$row(top) + 1.0}]
+    foreach net $used {
+        set track_y($net) $y
+        set low($net) 1e9
+        set high($net) -1e9
+        set y [expr {$y + $track_pitch}]
+    }
+
+    # draw the rises
+    foreach request $row(up) {
+        lassign $request net x from layer
+        set to $track_y($net)
+        claim $net $x $from $to
+        if {$layer eq "m2"} {via via2 $x $from}
+        via via2 $x $to
+        rect m3 [expr {$x - 0.21}] [expr {$from - 0.2}] [expr {$x + 0.21}] [expr {$to + 0.2}]
+        set low($net) [expr {min($low($net), $x)}]
+        set high($net) [expr {max($high($net), $x)}]
+    }
+
+    # draw the tracks
+    foreach net $used {
+        rect m2 [expr {$low($net) - 0.3}] [expr {$track_y($net) - 0.24}] \
+            [expr {$high($net) + 0.3}] [expr {$track_y($net) + 0.24}]
+        lappend tracks [list $net $track_y($net) $low($net)]
+    }
+    set y_cursor [expr {$y + 1.6}]
+}
+
+# MOS device, w per finger, body on the row's supply. The kit's generator puts
+# fingers at a pitch of l + 0.29 um and the gate pads 0.275 um (nfet) or 0.32 um
+# (pfet) past the channel.
+proc mos {name type w l nf drain gate source} {
+    global row stub_reach
+    set pad [expr {$type eq "nfet" ? 0.275 : 0.32}]
+    set ring [expr {$w / 2.0 + $pad + 0.51}]
+    set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf $nf guard 1 viagb 100]
+    set half [lindex [measure $cell] 0]
+    set x [expr {$row(x) + $half}]
+    set y [expr {$row(base) + $ring}]
+    place $cell $name $x $y
+    set left [expr {$x - $half - $stub_reach + 0.055}]
+    set right [expr {$x + $half + $stub_reach - 0.055}]
+
+    # raise the gate over the ring
+    set pad_y [expr {$y + $w / 2.0 + $pad}]
+    set first [expr {$x - ($nf - 1) * $pitch / 2.0}]
+    set last [expr {$x + ($nf - 1) * $pitch / 2.0}]
+    rect m1 [expr {$first - 0.1}] [expr {$pad_y - 0.115}] [expr {$last + 0.1}] [expr {$pad_y + 0.115}]
+    set gate_y [expr {$y + $ring + 0.75}]
+    rect m1 [expr {$x - 0.15}] $pad_y [expr {$x + 0.15}] [expr {$gate_y + 0.2}]
+    via via1 $x $gate_y
+    rise $gate $x $gate_y
+
+    # Join the lower pads too, since a lone pad is under the metal1 area rule.
+    set low_pad_y [expr {$y - $w / 2.0 - $pad}]
+    rect m1 [expr {$first - 0.2}] [expr {$low_pad_y - 0.115}] [expr {$last + 0.2}] [expr {$low_pad_y + 0.115}]
+
+    # strap the drains (even strips) and sources (odd strips)
+    if {$nf > 1} {
+        set bar [expr {min(max($w / 2.0 - 0.4, 0.4), 2.0)}]
+        set terminals [list $drain [expr {$y + $w / 4.0}] $left $source [expr {$y - $w / 4.0}] $right]
+    } else {
+        set bar 0.4
+        set terminals [list $drain $y $left $source $y $right]
+    }
+    set parity 0
+    foreach {net bar_y end} $terminals {
+        set strips {}
+        for {set strip $parity} {$strip <= $nf} {incr strip 2} {
+            set strip_x [expr {$x + ($strip - $nf / 2.0) * $pitch}]
+            lappend strips $strip_x
+            centred via1 $strip_x $bar_y 0.26 $bar
+        }
+        set from [expr {[lindex $strips 0] - 0.13}]
+        set to [expr {[lindex $strips end] + 0.13}]
+        if {$net eq $row(supply)} {
+            rect m2 $from [expr {$bar_y - $bar / 2.0}] $to [expr {$bar_y + $bar / 2.0}]
+            foreach strip_x $strips {drop $net $strip_x $bar_y}
+        } else {
+            rect m2 [expr {min($from, $end - 0.25)}] [expr {$bar_y - $bar / 2.0}] \
+                [expr {max($to, $end + 0.25)}] [expr {$bar_y + $bar / 2.0}]
+            rise $net $end $bar_y
+        }
+        incr parity
+    }
+    row_grow [expr {$x + $half}] [expr {$gate_y + 0.3}] [expr {$y + $ring}]
+}
+
+# high-resistance poly resistor, upright in a vss row. The kit's generator draws
+# only the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+proc res {name w l upper lower} {
+    global row stub_reach
+    set kind [string map {. p} [format %.2f $w]]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$kind \
+        w $w l $l guard 1 viagb 100]
+    lassign [measure $cell] half half_height
+    set ring [expr {$half_height - 0.265}]
+    set x [expr {$row(x) + $half}]
+    set y [expr {$row(base) + $ring}]
+    place $cell $name $x $y
+
+    # raise the upper end
+    set top_y [expr {$y + $ring + 0.75}]
+    rect m1 [expr {$x - 0.15}] [expr {$y + $l / 2.0 + 0.3}] [expr {$x + 0.15}] [expr {$top_y + 0.2}]
+    via via1 $x $top_y
+    rise $upper $x $top_y
+
+    # lead the lower end out
+    set end_y [expr {$y - $l / 2.0 - 0.6}]
+    set left [expr {$x - $half - $stub_reach + 0.055}]
+    centred via1 $x $end_y 0.26 0.4
+    rect m2 [expr {$left - 0.25}] [expr {$end_y - 0.2}] [expr {$x + 0.13}] [expr {$end_y + 0.2}]
+    if {$lower eq $row(supply)} {
+        drop $lower $left $end_y
+    } else {
+        rise $lower $left $end_y
+    }
+    row_grow [expr {$x + $half}] [expr {$top_y + 0.3}] [expr {$y + $ring}]
+}
+
+# MIM capacitor. Its metal4 covers a tenth of the plate (ccov 10), because
+# Magic takes metal4 over capm as coupling to metal3, which at full cover adds
+# 15 fF to each 0.33 pF unit.
+proc mim {name w l top bottom} {
+    global row
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l ccov 10]
+    set half [lindex [measure $cell] 0]
+    set half_height [expr {$l / 2.0 + 0.2}]
+    set x [expr {$row(x) + $half}]
+    set y [expr {$row(base) + 1.6 + $half_height}]
+    place $cell $name $x $y
+    set plate_top [expr {$y + $half_height}]
+
+    # raise the top plate from the middle of capm
+    set top_x [expr {$x - $half + 0.2 + $w / 2.0}]
+    set top_y [expr {$plate_top + 1.6}]
+    rect m4 [expr {$top_x - 0.3}] $y [expr {$top_x + 0.3}] [expr {$top_y + 0.3}]
+    via via3 $top_x $top_y
+    centred m3 $top_x $top_y 0.5 0.5
+    rise $top $top_x $top_y m3
+
+    # connect the bottom plate
+    set bottom_x [expr {$x + $half / 2.0}]
+    if {$bottom eq $row(supply)} {
+        rect m3 [expr {$bottom_x - 1.0}] [expr {$row(base) - 0.6}] [expr {$bottom_x + 1.0}] $y
+    } else {
+        rect m3 [expr {$bottom_x - 0.21}] $y [expr {$bottom_x + 0.21}] [expr {$plate_top + 0.8}]
+        rise $bottom $bottom_x [expr {$plate_top + 0.8}] m3
+    }
+    row_grow [expr {$x + $half}] [expr {$top_y + 0.3}] $plate_top
+}
+
+# CSA and replica input devices in one diffusion of 9 um fingers. Pairs of
+# fingers share a drain, and every source is on vss. The replica takes 7 of the
+# 77 pairs, placed symmetrically about the middle one.
+proc input_pair {} {
+    global row
+    set w 9.0
+    set l 0.4
+    set nf 154
+    set replica {8 18 28 38 48 58 68}
+    set pitch [expr {$l + 0.29}]
+    set ring [expr {$w / 2.0 + 0.275 + 0.51}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $w l $l nf $nf guard 1 viagb 100]
+    set half [lindex [measure $cell] 0]
+    set x [expr {$row(x) + $half}]
+    set y [expr {$row(base) + $ring}]
+    place $cell xm1_xr1 $x $y
+    set pad_y [expr {$y + $w / 2.0 + 0.275}]
+    set low_pad_y [expr {$y - $w / 2.0 - 0.275}]
+    set gate_y [expr {$y + $ring + 0.75}]
+    set fold_y [expr {$y + 2.25}]
+    set rfold_y [expr {$y - 2.25}]
+    set replica_x {}
+    foreach pair $replica {lappend replica_x [expr {$x + ($pair * 2 + 1 - $nf / 2.0) * $pitch}]}
+
+    # Sources drop to the rail, except beside the replica drains, which rise.
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set strip_x [expr {$x + ($strip - $nf / 2.0) * $pitch}]
+        if {$strip % 2 == 0} {
+            centred via1 $strip_x $y 0.26 1.0
+            if {(($strip - 2) / 2) ni $replica && ($strip / 2) ni $replica} {drop vss $strip_x $y}
+        } elseif {(($strip - 1) / 2) in $replica} {
+            centred via1 $strip_x $rfold_y 0.26 1.0
+        } else {
+            centred via1 $strip_x $fold_y 0.26 1.0
+        }
+    }
+    set left_strip [expr {$x - $nf / 2.0 * $pitch}]
+    set right_strip [expr {$x + $nf / 2.0 * $pitch}]
+    rect m2 [expr {$left_strip - 0.13}] [expr {$y - 0.5}] [expr {$right_strip + 0.13}] [expr {$y + 0.5}]
+    rect m2 [expr {$left_strip + $pitch - 0.13}] [expr {$fold_y - 0.5}] \
+        [expr {$right_strip - $pitch + 0.13}] [expr {$fold_y + 0.5}]
+    rect m2 [expr {[lindex $replica_x 0] - 0.13}] [expr {$rfold_y - 0.5}] \
+        [expr {[lindex $replica_x end] + 0.13}] [expr {$rfold_y + 0.5}]
+
+    # CSA gates in runs on the upper pads, each raised over the ring. Replica
+    # gates in pairs on the lower pads, with their vias 50 nm below the pads to
+    # keep clear of the strip ends.
+    set run {}
+    set via_y [expr {$low_pad_y - 0.05}]
+    for {set finger 0} {$finger <= $nf} {incr finger} {
+        set finger_x [expr {$x + ($finger - ($nf - 1) / 2.0) * $pitch}]
+        if {$finger < $nf && ($finger / 2) ni $replica} {
+            lappend run $finger_x
+            continue
+        }
+        if {[llength $run] > 0} {
+            foreach pad [list $pad_y $low_pad_y] {
+                rect m1 [expr {[lindex $run 0] - 0.1}] [expr {$pad - 0.115}] \
+                    [expr {[lindex $run end] + 0.1}] [expr {$pad + 0.115}]
+            }
+            set riser [expr {[lindex $run [expr {[llength $run] / 2}]] + $pitch / 2.0}]
+            rect m1 [expr {$riser - 0.15}] $pad_y [expr {$riser + 0.15}] [expr {$gate_y + 0.2}]
+            set run {}
+        }
+        if {$finger < $nf && $finger % 2 == 0} {
+            foreach pad [list $pad_y $low_pad_y] {
+                rect m1 [expr {$finger_x - 0.1}] [expr {$pad - 0.115}] \
+                    [expr {$finger_x + $pitch + 0.1}] [expr {$pad + 0.115}]
+            }
+            centred m1 [expr {$finger_x + $pitch / 2.0}] $via_y 0.32 0.32
+            centred via1 [expr {$finger_x + $pitch / 2.0}] $via_y 0.26 0.26
+        }
+    }
+    rect m1 $left_strip [expr {$gate_y - 0.2}] $right_strip [expr {$gate_y + 0.2}]
+    set right [expr {$x + $half + 1.8}]
+    rect m2 [expr {[lindex $replica_x 0] - 0.2}] [expr {$via_y - 0.2}] [expr {$right + 0.2}] [expr {$via_y + 0.2}]
+    rect m2 [expr {$right - 0.2}] [expr {$via_y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+    rise rep_f $right $y
+
+    # raise the drains and the CSA gate taps
+    foreach strip_x $replica_x {
+        rise rfold $strip_x $rfold_y
+        rise fold [expr {$strip_x - 4 * $pitch}] $fold_y
+        set gate_x [expr {$strip_x + 4 * $pitch}]
+        via via1 $gate_x $gate_y
+        rise in $gate_x $gate_y
+    }
+    row_grow [expr {$x + $half + 1.6}] [expr {$gate_y + 0.3}] [expr {$y + $ring}]
+}
+
+# Join tracks and rails on metal4 buses. Returns {net {x y}} with a place for a
+# label on each.
+proc buses {} {
+    global tracks rails net_order margin bus_pitch
+    set nets $net_order
+    foreach track $tracks {
+        if {[lindex $track 0] ni $nets} {lappend nets [lindex $track 0]}
+    }
+    set found {}
+    set bus_x [expr {$margin - 2.0}]
+    foreach net $nets {
+        set ys {}
+        foreach track $tracks {
+            lassign $track name y low
+            if {$name eq $net} {lappend ys $y}
+        }
+        set rail_ys {}
+        foreach rail $rails {
+            if {[lindex $rail 0] eq $net} {lappend rail_ys [lindex $rail 1]}
+        }
+        if {[llength $ys] + [llength $rail_ys] < 2} {continue}
+        foreach track $tracks {
+            lassign $track name y low
+            if {$name ne $net} {continue}
+            rect m2 [expr {$bus_x - 0.3}] [expr {$y - 0.24}] $low [expr {$y + 0.24}]
+            via2to4 $bus_x $y
+        }
+        foreach rail_y $rail_ys {centred via3 $bus_x $rail_y 0.32 0.8}
+        set ys [lsort -real [concat $ys $rail_ys]]
+        rect m4 [expr {$bus_x - 0.3}] [expr {[lindex $ys 0] - 0.45}] \
+            [expr {$bus_x + 0.3}] [expr {[lindex $ys end] + 1.2}]
+        dict set found $net [list $bus_x [expr {[lindex $ys end] + 0.8}]]
+        set bus_x [expr {$bus_x - $bus_pitch}]
+    }
+    return $found
+}
+
+# label a port on its bus or single track
+proc label_port {port found} {
+    global tracks
+    if {[dict exists $found $port]} {
+        lassign [dict get $found $port] x y
+        set layer m4
+    } else {
+        set track [lsearch -inline -index 0 $tracks $port]
+        if {$track eq ""} {error "port $port has no metal to carry its label"}
+        lassign $track net y x
+        set layer m2
+    }
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $port c $layer
+}
+
+# draw the core
+proc draw {} {
+    puts "core: capacitor array"
+
+    # Feedback and pole-zero capacitors: a common-centroid block of four by
+    # four in a ring of dummies. A is the low range unit, B the high range ones.
+    set plan {
+        D D D D D D
+        D Q P Q P D
+        D P B B Q D
+        D Q A B P D
+        D P Q P Q D
+        D D D D D D
+    }
+    set plates {A {in csa_f} B {cfh csa_f} P {csa_f pz} Q {rep_f pzq} D {vss vss}}
+    set names {A xcf B xcf P xcp Q xcq D xcd}
+    set counter {xcf 0 xcp 0 xcq 0 xcd 0}
+    foreach line [lreverse [split [string trim $plan] "\n"]] {
+        row_begin ""
+        foreach kind $line {
+            set name [dict get $names $kind]
+            dict incr counter $name
+            lassign [dict get $plates $kind] top bottom
+            mim $name[dict get $counter $name] 12.6 12.6 $top $bottom
+        }
+        row_end
+    }
+
+    # Feedback, pole-zero and replica triode units, in two rows that mirror
+    # each other, so every kind has its centroid in the middle
+    puts "core: triode units"
+    set order {mq mp mb mf mq mp mf mb mp mq}
+    set units [concat $order [lreverse $order]]
+    set nets {mb {vgf vgf rep_f} mf1 {csa_f vgf in} mf {csa_f vgfh in} mp {csa_f vgf pz} mq {rep_f vgf pzq}}
+    set counter {mb 0 mf 0 mp 0 mq 0}
+    foreach start {0 10} {
+        row_begin vss
+        foreach kind [lrange $units $start [expr {$start + 9}]] {
+            dict incr counter $kind
+            set number [dict get $counter $kind]
+            set key [expr {$kind eq "mf" && $number == 1 ? "mf1" : $kind}]
+            lassign [dict get $nets $key] drain gate source
+            mos x$kind$number nfet 1 4 1 $drain $gate $source
+        }
+        row_end
+    }
+
+    puts "core: switches and nfet bias"
+    row_begin vss
+    mos xb0 nfet 4 1 1 ibc ibc vss
+    mos xb1 nfet 4 1 1 pd0 ibc vss
+    mos xb7 nfet 4 1 1 vbpc ibc vss
+    mos xb3 nfet 1 1.6 1 vbnc vbnc vss
+    mos xb8 nfet 0.5 5 1 pd1 ibc vss
+    mos xi1n nfet 0.5 0.15 1 rangeb range vss
+    mos xi2n nfet 0.5 0.15 1 rangeh rangeb vss
+    mos xs1 nfet 6 0.15 1 in rangeh tmid
+    mos xs2 nfet 6 0.15 1 cfh rangeh tmid
+    mos xs3 nfet 1 0.15 1 rep_f rangeb tmid
+    mos xs4 nfet 1 0.15 1 vgfh rangeh vgf
+    mos xs6 nfet 1 0.15 1 vgfh rangeb vss
+    row_end
+
+    puts "core: input devices and sinks"
+    row_begin vss
+    mos xm5 nfet 20 1 6 nx ibc vss
+    mos xm4 nfet 20 0.5 6 nx vbnc csa_a
+    input_pair
+    mos xr4 nfet 12 0.5 1 rnx vbnc rep_a
+    mos xr5 nfet 12 1 1 rnx ibc vss
+    mim xcr 22 22 rep_a vss
+    row_end
+
+    puts "core: sources and cascodes"
+    row_begin vdd
+    mos xm2 pfet 20 1 42 fold pd0 vdd
+    mos xm3 pfet 20 0.5 20 fold vbpc csa_a
+    mos xr2 pfet 21 1 4 rfold pd0 vdd
+    mos xr3 pfet 20 0.5 2 rfold vbpc rep_a
+    row_end
+
+    puts "core: pfet bias and range buffers"
+    row_begin vdd
+    mos xb2 pfet 8 1 1 pd0 pd0 vdd
+    mos xb4 pfet 8 1 1 vbnc pd0 vdd
+    mos xb6 pfet 2 1 1 vbpc vbpc vdd
+    mos xb9 pfet 2 1 1 pd1 pd1 vdd
+    mos xb10 pfet 0.5 10 1 vgf pd1 vdd
+    mos xs5 pfet 1 0.15 1 vgfh rangeb vgf
+    mos xi1p pfet 1 0.15 1 rangeb range vdd
+    mos xi2p pfet 1 0.15 1 rangeh rangeb vdd
+    row_end
+
+    puts "core: buses and labels"
+    set found [buses]
+    foreach port {vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range} {label_port $port $found}
+}
+
+# Write the GDS only from a complete drawing. Magic carries on past an error in
+# a script, so leave with a failure instead.
+file delete build/layout/core.gds
+file mkdir build/layout
+drc off
+snap internal
+load core
+box values 0 0 0 0
+if {[catch draw message]} {
+    puts stderr "core: $message"
+    exit 1
+}
+gds write build/layout/core.gds
+puts "core: wrote build/layout/core.gds"
+quit -noprompt
