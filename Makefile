@@ -6,7 +6,7 @@ CONFIG := signoff/pavcsa.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all channel test check layout signoff crossings clean
+.PHONY: all channel test check layout signoff schematic crossings clean
 
 all: channel
 
@@ -36,6 +36,11 @@ signoff: build layout
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
 	  echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# every testbench on the schematic core, for comparison with the extracted one
+schematic: build
+	signoff sim $(CONFIG) channel noise loops startup linearity --schematic --samples 20 -j 8 \
+	  --out build/schematic | tee build/schematic.log
 
 # each block's testbenches at the crossings, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml | paste -sd,)
