@@ -70,6 +70,31 @@ Long devices without a model bin
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
 
+Layout
+------
+
+Via pads too close to the MIM plates
+  The first drawing of the core broke capm.2b_a, capm.11, via.5a, m3.2 and the
+  metal1 area rule on lone gate pads, 480 places in all. The lower gate pads of
+  each device are joined, the top-plate via sits 1.6 um above the plate, and every
+  MIM unit is raised 0.6 um off the rail. DRC is clean in KLayout and in Magic's
+  full rules.
+
+High-range gain low after extraction
+  The extracted core gave 93.7 to 98.8% of the ideal high-range charge gain, with
+  three corners under the 95% limit of the core's own row. Removing coupling
+  capacitors one at a time from the extracted netlist at tt showed that 47 fF
+  from cfh to csa_f and 17 fF from in to csa_f cost 3.3% and 1.2%. Magic counts
+  metal4 over the capm plate as coupling to the metal3 plate below, which the
+  plate in fact shields, so each MIM unit now carries metal4 over a tenth of its
+  plate only (15 fF at full cover, 3 fF at a tenth). The row reads 97.3 to 101.2%.
+
+Charge gain read at the lowest point
+  The core's testbench first read the CSA step at its lowest point, which the
+  loop's overshoot pushes to 104.4% at ss_cold. The step is now carried back to
+  the middle of the charge pulse along the decay between 2.03 and 2.06 us. Later
+  points read low, because the triode feedback does not decay as one exponential.
+
 Testbenches
 -----------
 

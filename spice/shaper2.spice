@@ -28,35 +28,38 @@ XSP2 mid2 off2 vg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 .subckt shaper2 vdd vss ib2 vcm inp inn outp_a outp_f outn_a outn_f cmfb_a cmfb_f tp0 tp1 tp2
 
 * bias from ib2
-XMBN ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode at 5 uA/um, the sink density
-XMBNP pbias ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the pmos diode
-XMBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.25 uA/um, the tail and load density
+XMBN ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 10 uA master, 0.67 uA/um
+XMBNP pbias ib2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 10 uA into the pmos diode
+XMBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode gates
-* Weak diodes set the cascode gates so that sinks and loads keep about 0.25 V.
-XMBNC vcp ib2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak diodes set the cascode gates so that sinks and sources keep about 0.25 V.
+XMBNC vcp ib2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMBPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBPN vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBPN vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMBCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair and tail
-XMTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ 200 uA, wide for headroom at 1.0 V input common mode
-XMINP foldn vgp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.4 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3 $ lvt in weak inversion for gm and a low source voltage
-XMINN foldp vgn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.4 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+* The pair's offset reaches the output through the noise gain of 4.4, so it is
+* nfet_01v8_lvt (half the mismatch of pfet_01v8_lvt) with 192 um2 of gate. Its
+* 0.8 pF of gate capacitance is the reason for the low impedance of the networks.
+XMTAIL tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=540 l=2 nf=27 ad=156.6 as=156.6 pd=1095.66 ps=1095.66 $ 360 uA, about 0.18 V of drain room
+XMINP foldn vgp tail vss sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=24 ad=111.36 as=111.36 pd=781.92 ps=781.92 $ weak inversion
+XMINN foldp vgn tail vss sky130_fd_pr__nfet_01v8_lvt w=384 l=0.5 nf=24 ad=111.36 as=111.36 pd=781.92 ps=781.92
 
-* sinks, half fixed and half on cmfb_f
-XMSFp foldp ib2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32 $ trimmed to take up the load and tail deficit
-XMSCp foldp cmfb_f vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMSFn foldn ib2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-XMSCn foldn cmfb_f vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* fold sources and cascodes
+XMSp foldp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=2 nf=23 ad=133.4 as=133.4 pd=933.34 ps=933.34 $ 230 uA, large for matching
+XMCPp outp_a vcp foldp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMSn foldn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=460 l=2 nf=23 ad=133.4 as=133.4 pd=933.34 ps=933.34
+XMCPn outn_a vcp foldn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
-* folded cascodes and loads
-XMCNp outp_a vcn foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ at the sink width
-XMCNn outn_a vcn foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMLp loadp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6 $ 100 uA at 1.25 uA/um
-XMCPp outp_a vcp loadp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-XMLn loadn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-XMCPn outn_a vcp loadn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+* output sinks, most fixed and the rest on cmfb_f
+XMCNp outp_a vcn sinkp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMSFp sinkp ib2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=4 ad=15.08 as=15.08 pd=106.32 ps=106.32 $ 35 uA
+XMSCp sinkp cmfb_f vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 uA, small gate for the loop
+XMCNn outn_a vcn sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMSFn sinkn ib2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=4 ad=15.08 as=15.08 pd=106.32 ps=106.32
+XMSCn sinkn cmfb_f vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire loads
 Cw_vgp vgp vss 30f
@@ -71,11 +74,16 @@ XCSP outp_f sense sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF bypass keeps
 XCSN outn_f sense sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * CMFB amplifier
-XMCT cmtail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 40 uA tail, 20 uA a side at balance
-XMCS cmdump sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMCR cmfb_a vcm cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMCD1 cmdump cmdump vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink density, so cmfb_f mirrors 5:1
-XMCD2 cmfb_a cmfb_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirror load gives cmfb_a a high DC gain, so the output common mode stays
+* within a few mV of vcm whatever the sink currents need. XRZ and XCZ (17 kOhm,
+* 2.6 pF) put a zero near 3.6 MHz under the loop's crossing for its margin.
+XMCT cmtail ib2 vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 40 uA
+XMCS cmdump sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMCR cmfb_a vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMCD1 cmdump cmdump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMCD2 cmfb_a cmdump vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XRZ cmfb_a cz vss sky130_fd_pr__res_high_po w=0.35 l=16
+XCZ cz vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * trim buffers
 XINV0A tp0 tpb0 vdd vss pavcsa_inv
@@ -85,26 +93,33 @@ XINV1B tpb1 tpd1 vdd vss pavcsa_inv
 XINV2A tp2 tpb2 vdd vss pavcsa_inv
 XINV2B tpb2 tpd2 vdd vss pavcsa_inv
 
+* Networks at code 3: R1 2 x 29.3 kOhm, Rf 2 x 100 kOhm (gain 3.42), shunt in the
+* input T 826 fF, shunt in the bridged T 220 fF, bridge 209 fF. Each shunt total
+* includes its resistors' body capacitance, so R1 C stays equal to Rf C. The
+* shunt banks step 11.5% and the bridge banks 7.2% of the code-3 value, because
+* the OTA's input capacitance does not scale. The poles then move in 8% steps
+* with a damping of 0.80 at every code.
+
 * input T into vgp
-XRIp1 inp np vss sky130_fd_pr__res_high_po w=0.35 l=53.3
-XRIp2 np vgp vss sky130_fd_pr__res_high_po w=0.35 l=53.3
-XCNp np vss tpd0 tpd1 tpd2 shaper2_shunt s=16.8 s0=5.35 s1=7.63 s2=10.85 w0=2 w1=4 w2=8
+XRIp1 inp np vss sky130_fd_pr__res_high_po w=2 l=178.98 $ wide for matching
+XRIp2 np vgp vss sky130_fd_pr__res_high_po w=2 l=178.98
+XCNp np vss tpd0 tpd1 tpd2 shaper2_shunt s=16.1 s0=6.9 s1=9.82 s2=13.95 w0=2 w1=4 w2=8
 
 * bridged T from outn_f into vgp
-XRFp1 outn_f mp vss sky130_fd_pr__res_high_po w=0.35 l=199.8
-XRFp2 mp vgp vss sky130_fd_pr__res_high_po w=0.35 l=199.8
-XCSp mp vss tpd0 tpd1 tpd2 shaper2_shunt s=8.66 s0=2.71 s1=3.89 s2=5.57 w0=1 w1=2 w2=4
-XCBp outn_f vgp vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=6.9 s0=2.14 s1=3.08 s2=4.42
+XRFp1 outn_f mp vss sky130_fd_pr__res_high_po w=1 l=306.84
+XRFp2 mp vgp vss sky130_fd_pr__res_high_po w=1 l=306.84
+XCSp mp vss tpd0 tpd1 tpd2 shaper2_shunt s=8 s0=3.66 s1=5.24 s2=7.48 w0=1 w1=2 w2=4
+XCBp outn_f vgp vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.89 s0=2.6 s1=3.73 s2=5.34
 
 * input T into vgn
-XRIn1 inn nn vss sky130_fd_pr__res_high_po w=0.35 l=53.3
-XRIn2 nn vgn vss sky130_fd_pr__res_high_po w=0.35 l=53.3
-XCNn nn vss tpd0 tpd1 tpd2 shaper2_shunt s=16.8 s0=5.35 s1=7.63 s2=10.85 w0=2 w1=4 w2=8
+XRIn1 inn nn vss sky130_fd_pr__res_high_po w=2 l=178.98
+XRIn2 nn vgn vss sky130_fd_pr__res_high_po w=2 l=178.98
+XCNn nn vss tpd0 tpd1 tpd2 shaper2_shunt s=16.1 s0=6.9 s1=9.82 s2=13.95 w0=2 w1=4 w2=8
 
 * bridged T from outp_f into vgn
-XRFn1 outp_f mn vss sky130_fd_pr__res_high_po w=0.35 l=199.8
-XRFn2 mn vgn vss sky130_fd_pr__res_high_po w=0.35 l=199.8
-XCSn mn vss tpd0 tpd1 tpd2 shaper2_shunt s=8.66 s0=2.71 s1=3.89 s2=5.57 w0=1 w1=2 w2=4
-XCBn outp_f vgn vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=6.9 s0=2.14 s1=3.08 s2=4.42
+XRFn1 outp_f mn vss sky130_fd_pr__res_high_po w=1 l=306.84
+XRFn2 mn vgn vss sky130_fd_pr__res_high_po w=1 l=306.84
+XCSn mn vss tpd0 tpd1 tpd2 shaper2_shunt s=8 s0=3.66 s1=5.24 s2=7.48 w0=1 w1=2 w2=4
+XCBn outp_f vgn vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.89 s0=2.6 s1=3.73 s2=5.34
 
 .ends shaper2

@@ -1,0 +1,22 @@
+* pole pair with a lag, known figures
+* The RLC section has fn = 4.88 MHz and zeta = 0.8, the buffer a gain of 3.7 and
+* the RC after it a 3 ns pole.
+vin a 0 dc 0 ac 1
+rs a b 52.18194855
+ls b c 1.06365459178u
+cs c 0 1n
+ebuf d 0 c 0 3.7
+rl d e 1k
+cl e 0 3p
+.control
+ac dec 40 10k 1g
+let bq_h = v(e)/v(a)
+source benches/biquad.ngc
+let gain = bq_gain
+let fn = bq_fn
+let zeta = bq_zeta
+let lag = bq_lag
+let misfit = bq_misfit
+print gain fn zeta lag misfit
+.endc
+.end
