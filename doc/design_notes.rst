@@ -49,8 +49,45 @@ Cascode biases
 Output common mode low
   The CMFB amplifier with diode loads has a gain near one, so channel-length
   modulation left the outputs 20 to 33 mV low. A wider CMFB pair and trimmed fixed
-  sinks bring the common mode to 0.905 V. A higher-gain CMFB amplifier is the
-  proper fix and is still open.
+  sinks bring the common mode to 0.905 V. That fix did not hold over corners
+  (+5.4 mV at tt, +16.4 mV at ff_hot), so the CMFB amplifier now has an NMOS lvt
+  pair with a PMOS mirror load, and a 17 kOhm and 2.6 pF zero at cmfb_a keeps
+  pm_cmfb at 63.6 degrees or more. The common mode now sits within 3 mV of vcm at
+  every corner (shaper2 testbench, each corner).
+
+Poles slow, so the trim ran out at typical
+  Fitting the shaper2 testbench's .ac gave 4.04 MHz and a damping of 0.74 at code
+  3 with 3.9 ns of extra lag, against 4.88 MHz and 0.80. The OTA's input
+  capacitance and finite gain pulled the poles in. The chain peaked at 91 ns at
+  code 3, so the trim picked code 0 at tt and ran out at ss. The attempts, each
+  with the channel testbench at tt:
+
+  1. An NMOS lvt pair of 256 um2 with network admittance 3.5 times the first,
+     poles on the planned values: code 1, 83.6 ns at code 3. The heavier network
+     slowed shaper1 from 40.4 to 45.2 ns, so this was dropped.
+  2. The same pair with the first network impedance: the lag grew to 8.3 ns and
+     the trim moved the poles only 0.97 to 1.06 times across the codes.
+  3. A 192 um2 pair with twice the admittance, on the planned poles: code 1,
+     82.4 ns at code 3, undershoot 0.09%.
+  4. The poles moved up to 6.1 MHz to take up the fixed lags of the chain (the
+     CSA rise, the 4 ns pulse, 2 ns in shaper1 and 5 ns in shaper2): code 3, but
+     the chain gain rose 7% and ff_hot's low-range tail reached 1.01%.
+  5. Trim banks resized for even 8% steps of the poles and shaper2's gain lowered
+     from 3.70 to 3.42: every row met at every corner with code 3 at tt.
+
+  The poles now sit at 6.3 MHz with a damping of 0.80 at code 3 and tt, 1.29
+  times the planned set, because the plan's set leaves no room for the lags of
+  the real chain. The shunt capacitances include each resistor's body
+  capacitance, so the input T still cancels the bridged-T zero.
+
+Offset of the OTA
+  Twenty mismatch samples of the shaper2 testbench put the OTA's own output offset
+  at 14 mV sigma, spread over the PMOS pair, the sinks and the loads. The input
+  pair is now nfet_01v8_lvt (W=384, L=0.5), the fold sinks are long (L=2) and the
+  NMOS bias runs at 0.67 uA/um, which gives 2.9 mV sigma. The plan's PMOS pair
+  was chosen for an input common mode up to 1.0 V, which suits an NMOS pair too.
+  Its low end (0.6 V at rest) was checked by the channel testbench at the five
+  corners only.
 
 Reference
 ---------
