@@ -6,10 +6,10 @@
 
 .param vdd=1.8 q=165f
 
-* One Cf unit as the kit models it at this corner. The size must follow core_cap
-* in spice/core.spice, because the gain is judged against four of these units.
-.param unit_w=12.6
-.param cf_high={4*sw_cap_mim_ca*(unit_w + sw_cap_mim_dw*1e6)**2}
+* The high-range Cf as the kit models it at this corner. The sizes must follow
+* core_cap and xcf5 in spice/core.spice, because the gain is judged against them.
+.param unit_w=12.6 trim_w=4.6
+.param cf_high={sw_cap_mim_ca*(4*(unit_w + sw_cap_mim_dw*1e6)**2 + (trim_w + sw_cap_mim_dw*1e6)**2)}
 
 vsup vdd 0 {vdd}
 iibc vdd ibc 20u

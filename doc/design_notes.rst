@@ -18,6 +18,61 @@ Fold current source short of 1.9 mA
   delivered 1.72 mA and the input device ran at 1.1 mA. The source was widened to
   W=840, giving 1.9 mA and 1.29 mA in the input device.
 
+Bias noise through the core's mirrors
+  The noise testbench gave 6074 e at tt on the low range, almost all of it from
+  the bias and reference devices, multiplied by the 1:105 mirror into the CSA's
+  source and the 1:30 mirror into the fold sink. Holding every bias gate with an
+  ideal 1 F capacitor gave 664 e, which confirmed the path. The attempts, each
+  with the noise testbench:
+
+  1. Filters on every core bias gate, the source xm2 as pfet_01v8_lvt at L=2 and
+     0.5 V of overdrive, the fold sink xm5 at L=4: 840 e at tt, now led by
+     shaper1's unfiltered bias.
+  2. Shaper1's bias filtered the same way: 629 e at tt.
+  3. Folded branch cut from 0.6 to 0.3 mA: 602 e at tt but 711 e at ff_hot,
+     where the cascode xm3 fell into triode. The cascode bias xb6 became lvt so
+     the fold level tracks xm3, which gave 630 e at worst.
+  4. An input cascode xm6 removes the Miller part of the input device's Cgd:
+     617 e at worst. The folded branch at 0.1 mA gave 594 e but cut pm_csa to
+     43.8 degrees, and twelve pole-zero units gave 610 e for twice the MIM area.
+     Neither was kept.
+
+  The folded branch now carries 0.2 mA and the source 2.1 mA. Each filter is a
+  chain of long pfet_01v8_lvt devices with the gate on vss and the bulk on the
+  filtered node, with a MOS capacitor of about 5 pF, so its corner lies near
+  1.5 kHz. With the bulk on vdd, junction leakage through the gigaohm chain left
+  DC errors up to 240 mV at the cold corners. The cascode gates of xm3 and xm4
+  are not filtered, because a filtered cascode gate lets Cgd modulate the
+  current and cut the CSA's output resistance, which lowered the gain ratio to
+  3.86. The input device now leads the ranking (439 e of 567 e at tt).
+
+Pole-zero residue under mismatch
+  Under the 20 mismatch samples the undershoot reached 3.85% and the low-range
+  tail 1.34% (sample 12). An operating point of each sample, with the resistance
+  of each triode unit taken as exp(-Vth/36 mV), gave a ratio of Mpz to Mf that
+  follows the undershoot with a correlation of -0.99, and sample 12 had the
+  lowest ratio on both ranges. Each triode unit is now three nfet_01v8 sections
+  (W=0.42, L=15) in series, because the models fail at ss above L=16 um. The
+  spread of the ratio fell from 6.9% to 0.8% sigma on the low range, and the
+  low-range tail under mismatch from 1.34% to 0.38%.
+
+  The larger gate capacitance brought two new faults. The CSA output pulled vgf
+  through the gates of Mf and Mpz and unbalanced the quiet copy, so the quiet
+  units Mq sit on a filtered copy of vgf (vgq). Switching the gates of the three
+  high-range Mf units dumped their channel charge into the input at each range
+  change (1.1% after 2 us), so those units keep their gates on vgf and are
+  switched with their Cf units by the T-switch.
+
+Offset between the CSA and shaper1
+  A systematic 3.2 mV between the CSA input and shaper1's input gave a 7.7%
+  small-signal error of the pole-zero ratio in weak inversion. Shaper1 is now
+  built around a copy of the replica's input device, which brings it under 1 mV
+  at every corner. Mismatch switched on one block at a time put the core and
+  shaper1 pair's share of the output offset at 49 mV (3 sigma). Shaper1's PMOS
+  diode now carries 40 uA (a 1:5.5 mirror instead of 1:19) with larger bias
+  devices, which gives 11.2 mV. The rest is mostly the threshold mismatch of
+  shaper1's input device.
+
 Shaper1
 -------
 

@@ -1,16 +1,17 @@
 # pavcsa core layout
 
 # set spacings in um
-set margin 30.0
+set margin 40.0
 set track_pitch 1.0
 set bus_pitch 1.2
 set device_gap 2.2
 set stub_reach 0.6
 
 # Tracks stack upwards and buses leftwards in this order, which puts the input
-# between quiet nets. A net that is not listed goes last.
-set net_order {vss in vdd ibc vbnc vbpc pd0 pd1 vgf vgfh range rangeb rangeh tmid cfh
-    rep_f rep_a rfold rnx fold nx csa_a csa_f pz pzq}
+# between quiet nets and keeps pzq away from pz. A net that is not listed goes
+# last.
+set net_order {vss in vdd ibc ibcf vbnc vbncf vbpc pd0 pd0f pd1 pd2 vgf vgq pzq range
+    rangeb rangeh tmid cfh rep_f rep_a rd1 rfold rnx d1 fold csa_a csa_f nx pz}
 
 set y_cursor 0.0
 set stubs {}
@@ -82,7 +83,8 @@ proc measure {cell} {
 # start a row
 proc row_begin {supply} {
     global row y_cursor margin
-    array set row [list supply $supply base $y_cursor x $margin top $y_cursor ring_top $y_cursor up {}]
+    array set row [list supply $supply base $y_cursor x $margin top $y_cursor ring_top $y_cursor \
+        up {} well 0]
 }
 
 # advance past a device
@@ -107,7 +109,8 @@ proc drop {net x y} {
     rect m3 [expr {$x - 0.21}] [expr {$row(base) - 0.6}] [expr {$x + 0.21}] [expr {$y + 0.2}]
 }
 
-# finish a row with its rail, well and channel
+# Finish a row with its rail, well and channel. A row holding pfets sits in one
+# n-well tied to its rail.
 proc row_end {} {
     global row y_cursor margin track_pitch net_order tracks rails
     set left [expr {$margin - 1.0}]
@@ -116,11 +119,14 @@ proc row_end {} {
     if {$row(supply) ne ""} {
         foreach layer {m1 m2} {rect $layer $left [expr {$base - 1.3}] $right [expr {$base + 0.1}]}
         rect m3 0 [expr {$base - 1.3}] $right [expr {$base + 0.1}]
-        rect via1 $left [expr {$base - 1.2}] $right [expr {$base - 0.2}]
-        rect via2 $left [expr {$base - 1.2}] $right [expr {$base - 0.2}]
+
+        # Keep the rail's vias off its ends, where the cuts can fall short of
+        # the metal3 enclosure.
+        rect via1 [expr {$left + 0.1}] [expr {$base - 1.2}] [expr {$right - 0.1}] [expr {$base - 0.2}]
+        rect via2 [expr {$left + 0.1}] [expr {$base - 1.2}] [expr {$right - 0.1}] [expr {$base - 0.2}]
         lappend rails [list $row(supply) [expr {$base - 0.6}]]
     }
-    if {$row(supply) eq "vdd"} {
+    if {$row(well)} {
         rect nwell [expr {$margin - 0.5}] [expr {$base - 0.5}] [expr {$right - 0.7}] [expr {$row(ring_top) + 0.5}]
     }
 
@@ -161,21 +167,27 @@ proc row_end {} {
 }
 
 # MOS device, w per finger, body on the row's supply. The kit's generator puts
-# fingers at a pitch of l + 0.29 um and the gate pads 0.275 um (nfet) or 0.32 um
-# (pfet) past the channel.
-proc mos {name type w l nf drain gate source} {
-    global row stub_reach
-    set pad [expr {$type eq "nfet" ? 0.275 : 0.32}]
+# the gate pads 0.275 um (nfet) or 0.32 um (pfet) past the channel. An empty
+# drain or source name joins that terminal to the neighbouring device on metal2
+# instead of raising it.
+proc mos {name model w l nf drain gate source} {
+    global row stub_reach device_gap
+    set pfet [string match pfet* $model]
+    set pad [expr {$pfet ? 0.32 : 0.275}]
     set ring [expr {$w / 2.0 + $pad + 0.51}]
-    set pitch [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf $nf guard 1 viagb 100]
     set half [lindex [measure $cell] 0]
+
+    # Take the finger pitch from the cell, because the generator widens it
+    # beyond l + 0.29 um for short gates.
+    set pitch [expr {(2.0 * $half - 1.67) / $nf}]
     set x [expr {$row(x) + $half}]
     set y [expr {$row(base) + $ring}]
     place $cell $name $x $y
     set left [expr {$x - $half - $stub_reach + 0.055}]
     set right [expr {$x + $half + $stub_reach - 0.055}]
+    if {$pfet} {set row(well) 1}
 
     # raise the gate over the ring
     set pad_y [expr {$y + $w / 2.0 + $pad}]
@@ -190,6 +202,18 @@ proc mos {name type w l nf drain gate source} {
     # Join the lower pads too, since a lone pad is under the metal1 area rule.
     set low_pad_y [expr {$y - $w / 2.0 - $pad}]
     rect m1 [expr {$first - 0.2}] [expr {$low_pad_y - 0.115}] [expr {$last + 0.2}] [expr {$low_pad_y + 0.115}]
+
+    # Raise the lower pads as well on short gates. Below 0.26 um the generator
+    # puts the contacts of alternate fingers at the bottom only.
+    if {$nf > 1 && $l < 0.26} {
+        set tap_x [expr {$x + 1.0}]
+        if {$tap_x > $last} {error "$name needs more fingers for its lower gate tap"}
+        set tap_y [expr {$low_pad_y - 0.05}]
+        centred m1 $tap_x $tap_y 0.32 0.32
+        via via1 $tap_x $tap_y
+        rect m2 [expr {$tap_x - 0.14}] $tap_y [expr {$tap_x + 0.14}] [expr {$tap_y + 0.5}]
+        rise $gate $tap_x [expr {$tap_y + 0.5}]
+    }
 
     # strap the drains (even strips) and sources (odd strips)
     if {$nf > 1} {
@@ -212,6 +236,10 @@ proc mos {name type w l nf drain gate source} {
         if {$net eq $row(supply)} {
             rect m2 $from [expr {$bar_y - $bar / 2.0}] $to [expr {$bar_y + $bar / 2.0}]
             foreach strip_x $strips {drop $net $strip_x $bar_y}
+        } elseif {$net eq ""} {
+            set reach [expr {$end < $x ? $x - $half - $device_gap + 0.5 : $end + 0.25}]
+            rect m2 [expr {min($from, $reach)}] [expr {$bar_y - $bar / 2.0}] \
+                [expr {max($to, $reach)}] [expr {$bar_y + $bar / 2.0}]
         } else {
             rect m2 [expr {min($from, $end - 0.25)}] [expr {$bar_y - $bar / 2.0}] \
                 [expr {max($to, $end + 0.25)}] [expr {$bar_y + $bar / 2.0}]
@@ -220,6 +248,13 @@ proc mos {name type w l nf drain gate source} {
         incr parity
     }
     row_grow [expr {$x + $half}] [expr {$gate_y + 0.3}] [expr {$y + $ring}]
+}
+
+# one Mf, Mpz or Mb unit, three sections in series
+proc triode {name drain gate source} {
+    mos ${name}a nfet_01v8 0.42 15 1 $drain $gate ""
+    mos ${name}b nfet_01v8 0.42 15 1 "" $gate ""
+    mos ${name}c nfet_01v8 0.42 15 1 "" $gate $source
 }
 
 # high-resistance poly resistor, upright in a vss row. The kit's generator draws
@@ -287,8 +322,8 @@ proc mim {name w l top bottom} {
 }
 
 # CSA and replica input devices in one diffusion of 9 um fingers. Pairs of
-# fingers share a drain, and every source is on vss. The replica takes 7 of the
-# 77 pairs, placed symmetrically about the middle one.
+# fingers share a drain (d1 or rd1), and every source is on vss. The replica
+# takes 7 of the 77 pairs, placed symmetrically about the middle one.
 proc input_pair {} {
     global row
     set w 9.0
@@ -306,8 +341,8 @@ proc input_pair {} {
     set pad_y [expr {$y + $w / 2.0 + 0.275}]
     set low_pad_y [expr {$y - $w / 2.0 - 0.275}]
     set gate_y [expr {$y + $ring + 0.75}]
-    set fold_y [expr {$y + 2.25}]
-    set rfold_y [expr {$y - 2.25}]
+    set d1_y [expr {$y + 2.25}]
+    set rd1_y [expr {$y - 2.25}]
     set replica_x {}
     foreach pair $replica {lappend replica_x [expr {$x + ($pair * 2 + 1 - $nf / 2.0) * $pitch}]}
 
@@ -318,18 +353,18 @@ proc input_pair {} {
             centred via1 $strip_x $y 0.26 1.0
             if {(($strip - 2) / 2) ni $replica && ($strip / 2) ni $replica} {drop vss $strip_x $y}
         } elseif {(($strip - 1) / 2) in $replica} {
-            centred via1 $strip_x $rfold_y 0.26 1.0
+            centred via1 $strip_x $rd1_y 0.26 1.0
         } else {
-            centred via1 $strip_x $fold_y 0.26 1.0
+            centred via1 $strip_x $d1_y 0.26 1.0
         }
     }
     set left_strip [expr {$x - $nf / 2.0 * $pitch}]
     set right_strip [expr {$x + $nf / 2.0 * $pitch}]
     rect m2 [expr {$left_strip - 0.13}] [expr {$y - 0.5}] [expr {$right_strip + 0.13}] [expr {$y + 0.5}]
-    rect m2 [expr {$left_strip + $pitch - 0.13}] [expr {$fold_y - 0.5}] \
-        [expr {$right_strip - $pitch + 0.13}] [expr {$fold_y + 0.5}]
-    rect m2 [expr {[lindex $replica_x 0] - 0.13}] [expr {$rfold_y - 0.5}] \
-        [expr {[lindex $replica_x end] + 0.13}] [expr {$rfold_y + 0.5}]
+    rect m2 [expr {$left_strip + $pitch - 0.13}] [expr {$d1_y - 0.5}] \
+        [expr {$right_strip - $pitch + 0.13}] [expr {$d1_y + 0.5}]
+    rect m2 [expr {[lindex $replica_x 0] - 0.13}] [expr {$rd1_y - 0.5}] \
+        [expr {[lindex $replica_x end] + 0.13}] [expr {$rd1_y + 0.5}]
 
     # CSA gates in runs on the upper pads, each raised over the ring. Replica
     # gates in pairs on the lower pads, with their vias 50 nm below the pads to
@@ -368,8 +403,8 @@ proc input_pair {} {
 
     # raise the drains and the CSA gate taps
     foreach strip_x $replica_x {
-        rise rfold $strip_x $rfold_y
-        rise fold [expr {$strip_x - 4 * $pitch}] $fold_y
+        rise rd1 $strip_x $rd1_y
+        rise d1 [expr {$strip_x - 4 * $pitch}] $d1_y
         set gate_x [expr {$strip_x + 4 * $pitch}]
         via via1 $gate_x $gate_y
         rise in $gate_x $gate_y
@@ -458,70 +493,102 @@ proc draw {} {
         row_end
     }
 
-    # Feedback, pole-zero and replica triode units, in two rows that mirror
-    # each other, so every kind has its centroid in the middle
+    # Feedback, pole-zero and replica triode units on a plan that is symmetric
+    # about its centre. A is the low range Mf unit, F the high range ones.
     puts "core: triode units"
-    set order {mq mp mb mf mq mp mf mb mp mq}
-    set units [concat $order [lreverse $order]]
-    set nets {mb {vgf vgf rep_f} mf1 {csa_f vgf in} mf {csa_f vgfh in} mp {csa_f vgf pz} mq {rep_f vgf pzq}}
-    set counter {mb 0 mf 0 mp 0 mq 0}
-    foreach start {0 10} {
+    set plan {
+        F B P Q
+        B Q A P
+        Q P P Q
+        P F Q B
+        Q P B F
+    }
+    set nets {A {csa_f vgf in} F {csa_f vgf cfh} B {vgf vgf rep_f} P {csa_f vgf pz} Q {rep_f vgq pzq}}
+    set names {A xmf F xmf B xmb P xmp Q xmq}
+    set counter {xmf 1 xmb 0 xmp 0 xmq 0}
+    foreach line [lreverse [split [string trim $plan] "\n"]] {
         row_begin vss
-        foreach kind [lrange $units $start [expr {$start + 9}]] {
-            dict incr counter $kind
-            set number [dict get $counter $kind]
-            set key [expr {$kind eq "mf" && $number == 1 ? "mf1" : $kind}]
-            lassign [dict get $nets $key] drain gate source
-            mos x$kind$number nfet 1 4 1 $drain $gate $source
+        foreach kind $line {
+            set name [dict get $names $kind]
+            if {$kind eq "A"} {
+                set unit xmf1
+            } else {
+                dict incr counter $name
+                set unit $name[dict get $counter $name]
+            }
+            triode $unit {*}[dict get $nets $kind]
         }
         row_end
     }
 
     puts "core: switches and nfet bias"
     row_begin vss
-    mos xb0 nfet 4 1 1 ibc ibc vss
-    mos xb1 nfet 4 1 1 pd0 ibc vss
-    mos xb7 nfet 4 1 1 vbpc ibc vss
-    mos xb3 nfet 1 1.6 1 vbnc vbnc vss
-    mos xb8 nfet 0.5 5 1 pd1 ibc vss
-    mos xi1n nfet 0.5 0.15 1 rangeb range vss
-    mos xi2n nfet 0.5 0.15 1 rangeh rangeb vss
-    mos xs1 nfet 6 0.15 1 in rangeh tmid
-    mos xs2 nfet 6 0.15 1 cfh rangeh tmid
-    mos xs3 nfet 1 0.15 1 rep_f rangeb tmid
-    mos xs4 nfet 1 0.15 1 vgfh rangeh vgf
-    mos xs6 nfet 1 0.15 1 vgfh rangeb vss
+    mos xb0 nfet_01v8 12 4 1 ibc ibc vss
+    mos xb1 nfet_01v8 12 4 1 pd0 ibcf vss
+    mos xb7 nfet_01v8 12 4 1 vbpc ibcf vss
+    mos xb11 nfet_01v8 12 4 1 pd2 ibcf vss
+    mos xb3 nfet_01v8 1.2 1.6 1 vbnc vbnc vss
+    mos xb8 nfet_01v8 0.5 10 1 pd1 ibcf vss
+    mos xi1n nfet_01v8 0.5 0.15 1 rangeb range vss
+    mos xi2n nfet_01v8 0.5 0.15 1 rangeh rangeb vss
+    mos xs1 nfet_01v8 6 0.15 1 in rangeh tmid
+    mos xs2 nfet_01v8 6 0.15 1 cfh rangeh tmid
+    mos xs3 nfet_01v8 1 0.15 1 rep_f rangeb tmid
+    mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
+    mos xcq nfet_01v8 10 10 2 vss vgq vss
     row_end
 
     puts "core: input devices and sinks"
     row_begin vss
-    mos xm5 nfet 20 1 6 nx ibc vss
-    mos xm4 nfet 20 0.5 6 nx vbnc csa_a
+    mos xm5 nfet_01v8 20 4 6 nx ibcf vss
+    mos xm4 nfet_01v8 20 0.5 3 nx vbnc csa_a
+    mos xm6 nfet_01v8 20 0.15 32 fold vbncf d1
     input_pair
-    mos xr4 nfet 12 0.5 1 rnx vbnc rep_a
-    mos xr5 nfet 12 1 1 rnx ibc vss
+    mos xr6 nfet_01v8 8 0.15 8 rfold vbncf rd1
+    mos xr4 nfet_01v8 6 0.5 1 rnx vbnc rep_a
+    mos xr5 nfet_01v8 12 4 1 rnx ibcf vss
     mim xcr 22 22 rep_a vss
+    mim xcc3 22 22 csa_a vss
+    mim xcf5 4.6 4.6 cfh csa_f
     row_end
 
     puts "core: sources and cascodes"
     row_begin vdd
-    mos xm2 pfet 20 1 42 fold pd0 vdd
-    mos xm3 pfet 20 0.5 20 fold vbpc csa_a
-    mos xr2 pfet 21 1 4 rfold pd0 vdd
-    mos xr3 pfet 20 0.5 2 rfold vbpc rep_a
+    mos xm2 pfet_01v8_lvt 12.6 2 50 fold pd0f vdd
+    mos xm3 pfet_01v8_lvt 20 0.5 10 fold vbpc csa_a
+    mos xr2 pfet_01v8_lvt 12.6 2 5 rfold pd0f vdd
+    mos xr3 pfet_01v8_lvt 20 0.5 1 rfold vbpc rep_a
     row_end
 
     puts "core: pfet bias and range buffers"
     row_begin vdd
-    mos xb2 pfet 8 1 1 pd0 pd0 vdd
-    mos xb4 pfet 8 1 1 vbnc pd0 vdd
-    mos xb6 pfet 2 1 1 vbpc vbpc vdd
-    mos xb9 pfet 2 1 1 pd1 pd1 vdd
-    mos xb10 pfet 0.5 10 1 vgf pd1 vdd
-    mos xs5 pfet 1 0.15 1 vgfh rangeb vgf
-    mos xi1p pfet 1 0.15 1 rangeb range vdd
-    mos xi2p pfet 1 0.15 1 rangeh rangeb vdd
+    mos xb2 pfet_01v8_lvt 6 2 1 pd0 pd0 vdd
+    mos xb12 pfet_01v8 8 1 1 pd2 pd2 vdd
+    mos xb4 pfet_01v8 8 1 1 vbnc pd2 vdd
+    mos xb6 pfet_01v8_lvt 1 1 1 vbpc vbpc vdd
+    mos xb9 pfet_01v8 2 1 1 pd1 pd1 vdd
+    mos xb10 pfet_01v8 0.5 5 1 vgf pd1 vdd
+    mos xi1p pfet_01v8 1 0.15 1 rangeb range vdd
+    mos xi2p pfet_01v8 1 0.15 1 rangeh rangeb vdd
+    mos xcc2 pfet_01v8 15 10 4 vdd vbpc vdd
     row_end
+
+    # Each filter sits on a rail of its output, in a well of its own.
+    puts "core: bias filters"
+    foreach {prefix count input gate output} {
+        xfn 6 ibc vss ibcf
+        xfp 6 pd0 vss pd0f
+        xfc 3 vbnc vss vbncf
+        xfq 4 vgf rep_f vgq
+    } {
+        row_begin $output
+        for {set section 1} {$section <= $count} {incr section} {
+            set drain [expr {$section == 1 ? $input : ""}]
+            set source [expr {$section == $count ? $output : ""}]
+            mos $prefix$section pfet_01v8_lvt 0.42 20 1 $drain $gate $source
+        }
+        row_end
+    }
 
     puts "core: buses and labels"
     set found [buses]

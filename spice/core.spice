@@ -6,8 +6,13 @@ xc a b sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ 0.33 pF unit
 .ends core_cap
 
 * one Mf, Mpz or Mb unit, bulk on vss like every other unit
+* Three 15 um sections make one 45 um channel, because the nfet models stop at
+* 20 um and fail at ss above 16 um. The long channel keeps the unit out of weak
+* inversion, so its resistance follows threshold mismatch far less.
 .subckt core_mos d g s vss
-xm d g s vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode unit, about 6 MOhm
+xm1 d g n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2 n1 g n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm3 n2 g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends core_mos
 
 .subckt core vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range
@@ -17,32 +22,63 @@ xi1 range rangeb vdd vss pavcsa_inv
 xi2 rangeb rangeh vdd vss pavcsa_inv
 
 * bias from the reference
-xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 uA diode
-xb1 pd0 ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 uA into the pfet master
-xb2 pd0 pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ pfet mirror master
-xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet cascode gate, 2.8 times the master's overdrive
-xb4 vbnc pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 20 uA into the cascode diode
-xb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ low-voltage pfet cascode gate
-xb7 vbpc ibc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ 20 uA into the cascode diode
+xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA diode, L of the fold sink
+xb1 pd0 ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA into the source master
+xb2 pd0 pd0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source master, 0.5 V overdrive like xm2
+xb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt like xm3, so the fold level tracks over corners
+xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb12 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, xb4 keeps 0.5 V at ff_hot
+xb4 vbnc pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.6 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ nfet cascode gate
 
-* Mb current, two 1:40 steps down to about 25 nA
-xb8 pd1 ibc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ first 1:40 step
+* quiet pfet cascode gate
+* Hold vbpc with a capacitor and no series element. A filtered gate would let
+* the Cgd of xm3 modulate its current and lower the CSA's output resistance.
+xcc2 vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF
+
+* bias filters
+* Each filter is a chain of lvt pfets with the gate on vss and the bulk on the
+* filtered node. The bulk tie leaves no junction leakage on the filtered node,
+* which would otherwise set a DC error through the large resistance.
+xfn1 ibc vss fn1 ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn2 fn1 vss fn2 ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn3 fn2 vss fn3 ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn4 fn3 vss fn4 ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn5 fn4 vss fn5 ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn6 fn5 vss ibcf ibcf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 to 25 MOhm in all
+xfp1 pd0 vss fp1 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp2 fp1 vss fp2 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp3 fp2 vss fp3 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp4 fp3 vss fp4 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp5 fp4 vss fp5 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp6 fp5 vss pd0f pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ with the gates of xm2 and xr2, corner near 1.5 kHz
+xfc1 vbnc vss fc1 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfc2 fc1 vss fc2 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, also holds xm6's gate against the fold swing
+
+* Mb current, two steps down from 20 uA
+xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xb9 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xb10 vgf pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ second 1:40 step
+xb10 vgf pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 40 nA, unit resistance near 6 MOhm
 
 * CSA amplifier
-xm1 fold in vss vss sky130_fd_pr__nfet_01v8 w=1260 l=0.4 nf=63 ad=183 as=183 pd=1297 ps=1297 $ gate area 504 um2 for 1/f noise
-xm2 fold pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=840 l=1 nf=42 ad=244 as=244 pd=864 ps=864 $ 1.9 mA source, long for output resistance
-xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=20 ad=116 as=116 pd=412 ps=412 $ 0.6 mA folded branch, fold-node gain near 4
-xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=6 ad=35 as=35 pd=124 ps=124
-xm5 nx ibc vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=6 ad=35 as=35 pd=124 ps=124 $ fold sink, 1:30 of xb0
+xm1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=1260 l=0.4 nf=63 ad=183 as=183 pd=1297 ps=1297 $ gate area 504 um2 for 1/f noise
+xm6 fold vbncf d1 vss sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=32 ad=93 as=93 pd=659 ps=659 $ input cascode, removes the Miller part of Cgd
+xm2 fold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=630 l=2 nf=50 ad=91.4 as=91.4 pd=659 ps=659 $ 2.0 mA at 0.5 V overdrive for low gm
+xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206 $ 0.2 mA folded branch
+xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 nf=6 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ fold sink, long for low 1/f noise
+xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, margin on the high range at 5 pF
 
 * replica, 1:10 of the CSA amplifier
-xr1 rfold rep_f vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130
-xr2 rfold pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1 nf=4 ad=24 as=24 pd=86 ps=86
-xr3 rep_a vbpc rfold vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=41.2 ps=41.2
-xr4 rep_a vbnc rnx vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
-xr5 rnx ibc vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
+xr1 rd1 rep_f vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130
+xr6 rfold vbncf rd1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3
+xr2 rfold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=2 nf=5 ad=9.14 as=9.14 pd=65.9 ps=65.9
+xr3 rep_a vbpc rfold vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr4 rep_a vbnc rnx vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr5 rnx ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcr rep_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, the replica's larger feedback factor
 
 * Mb, four units matched to Mf, sets vgf
@@ -62,14 +98,14 @@ xs3 tmid rangeb rep_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xcf2 cfh csa_f core_cap
 xcf3 cfh csa_f core_cap
 xcf4 cfh csa_f core_cap
+xcf5 cfh csa_f sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 47 fF, centres the gain ratio against the low range's slower rise and the input-to-csa_f wiring
 
-* high range, three Mf units whose gates go to vgf or to vss
-xs4 vgfh rangeh vgf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5 vgfh rangeb vgf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6 vgfh rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmf2 csa_f vgfh in vss core_mos
-xmf3 csa_f vgfh in vss core_mos
-xmf4 csa_f vgfh in vss core_mos
+* high range, three Mf units beside their Cf units
+* Keep the gates on vgf and switch these units through the T-switch too. Turning
+* their gates off would dump their channel charge into the input at each range change.
+xmf2 csa_f vgf cfh vss core_mos
+xmf3 csa_f vgf cfh vss core_mos
+xmf4 csa_f vgf cfh vss core_mos
 
 * pole-zero, six units each
 xcp1 csa_f pz core_cap
@@ -87,17 +123,25 @@ xmp6 csa_f vgf pz vss core_mos
 
 * Load the quiet shaper1 input with its own pole-zero copy from the replica
 * level, so that both shaper1 instances see the same source and feedback factor.
+* Its gates sit on a filtered copy of vgf. The CSA output pulls vgf through the
+* gate capacitance of Mf and Mpz, and that charge must not reach pzq.
 xcq1 rep_f pzq core_cap
 xcq2 rep_f pzq core_cap
 xcq3 rep_f pzq core_cap
 xcq4 rep_f pzq core_cap
 xcq5 rep_f pzq core_cap
 xcq6 rep_f pzq core_cap
-xmq1 rep_f vgf pzq vss core_mos
-xmq2 rep_f vgf pzq vss core_mos
-xmq3 rep_f vgf pzq vss core_mos
-xmq4 rep_f vgf pzq vss core_mos
-xmq5 rep_f vgf pzq vss core_mos
-xmq6 rep_f vgf pzq vss core_mos
+xmq1 rep_f vgq pzq vss core_mos
+xmq2 rep_f vgq pzq vss core_mos
+xmq3 rep_f vgq pzq vss core_mos
+xmq4 rep_f vgq pzq vss core_mos
+xmq5 rep_f vgq pzq vss core_mos
+xmq6 rep_f vgq pzq vss core_mos
+xfq1 vgf rep_f fq1 vgq sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfq2 fq1 rep_f fq2 vgq sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfq3 fq2 rep_f fq3 vgq sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfq4 fq3 rep_f vgq vgq sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcq vss vgq vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
 
 .ends core

@@ -3,22 +3,37 @@
 .subckt shaper1 vdd vss ib in out_a out_f tp0 tp1 tp2
 
 * bias from ib
-XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 10 uA, L=1 for mirror accuracy
-XMBIASP bias_p ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1, 10 uA into the pmos diode
-XMDIODEP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos diode, ratio 1:19 to the fold source
-XMBIASPC casc_p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA for the pmos cascode gate
+XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for 10 uA, large for matching
+XMBIASP bias_p ibf vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ 1:4, 40 uA into the pmos diode
+XMDIODEP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ pmos diode, ratio 5.5:1 to the fold source
+XMBIASPC casc_p ibf vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA for the pmos cascode gate
 XMDIODEPC casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode puts the cascode gate low enough to keep the fold source saturated
-XMBIASNC casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA for the nmos cascode gate
-XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode keeps the sink above its saturation voltage
+XMBIASNC casc_n bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA for the nmos cascode gate
+XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.24 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of the core's xb3, so the input cascodes match
+
+* bias filters
+* Lvt pfet chains with the gate on vss and the bulk on the filtered node, as in the core.
+XFN1 ib vss fn1 ibf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFN2 fn1 vss ibf ibf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP1 bias_p vss fp1 bias_pf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP2 fp1 vss fp2 bias_pf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP3 fp2 vss bias_pf bias_pf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFC1 casc_n vss casc_nf casc_nf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFC2 casc_p vss casc_pf casc_pf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCN1 vss ibf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP1 vdd bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XCC1 vss casc_nf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCC2 vdd casc_pf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input device and fold
-XMIN fold in vss vss sky130_fd_pr__nfet_01v8 w=125 l=0.4 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5 $ CSA input density, 1.04 uA/um at 130 uA
-XMSOURCE fold bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6 $ 190 uA, ratio trimmed for the short drain swing
-XMCASCP out_a casc_p fold vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 60 uA folded cascode, low fold node capacitance
+XMIN d1 in vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130 $ copy of the replica input, same current and drain level
+XMINC fold casc_nf d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3 $ copy of the replica's input cascode
+XMSOURCE fold bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22 ad=25.5 as=25.5 pd=188.8 ps=188.8 $ 200 uA, ratio trimmed to put in and pz within 1 mV
+XMCASCP out_a casc_pf fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 20 uA folded cascode
 
 * output sink
-XMCASCN out_a casc_n sink vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ cascode for 60 uA
-XMSINK sink ib vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=6 ad=7.54 as=7.54 pd=55.48 ps=55.48 $ 60 uA, ratio trimmed for the low drain voltage
+XMCASCN out_a casc_nf sink vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSINK sink ibf vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA
 
 * trim buffers
 XINV0 tp0 tp0_inv vdd vss pavcsa_inv
