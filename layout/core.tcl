@@ -549,7 +549,7 @@ proc draw {} {
     mos xr5 nfet_01v8 12 4 1 rnx ibcf vss
     mim xcr 22 22 rep_a vss
     mim xcc3 22 22 csa_a vss
-    mim xcf5 4.6 4.6 cfh csa_f
+    mim xcf5 4.9 4.9 cfh csa_f
     row_end
 
     puts "core: sources and cascodes"
