@@ -187,6 +187,17 @@ Charge gain read at the lowest point
   the middle of the charge pulse along the decay between 2.03 and 2.06 us. Later
   points read low, because the triode feedback does not decay as one exponential.
 
+Gain ratio low on the extracted core
+  With the redrawn core the channel testbench gave a gain ratio of 3.807 at tt
+  against 3.88, while the schematic gave 3.91 to 3.95. Extraction raised the
+  high-range gain by 2.8% and the low-range gain by 0.7%. Wiring capacitance from
+  the input to csa_f adds to the small low-range Cf four times as much as to the
+  high range, and the low range also rises more slowly, so its gain reads 1.3%
+  lower at 10 pF than at 5 pF. Moving pzq's track away from pz cut 75 fF of
+  coupling but left the ratio at 3.807. A 53 fF MIM (xcf5) in parallel with the
+  high-range Cf units lowers the high-range gain, which puts the extracted ratio
+  at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
+
 Testbenches
 -----------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. The
 table keeps each failing case, its severity, the fix and the run or row that covers
 it. Rows marked pending are in ``signoff/pending`` and are not met yet. Figures are
-schematic, from the sign-off runs named in the README.
+from the CI run on commit ed2486a, with the core extracted and the other blocks
+schematic, unless a row says otherwise.
 
 Plan review
 -----------
@@ -13,16 +14,17 @@ Plan review
 #   Failing case                                 Severity  Fix                                                  Covered by
 ==  ===========================================  ========  ===================================================  ==========================================
 1   Trimming C1 alone moved the gain 16% at ss   high      R1 and C1 both trimmed by the square root of a step  gain_high, gain_low at ss_cold and ss_hot
-2   Bridged-T feedback adds a real zero          high      input T with a shunt capacitor cancels it            peaking and tail rows (pending)
-3   CSA loop could not be broken once drawn      high      every loop leaves its cell through a port pair       pm_csa in the loops bench, 81.0 degrees
+2   Bridged-T feedback adds a real zero          high      input T with a shunt capacitor cancels it            peaking and tail rows (met)
+3   CSA loop could not be broken once drawn      high      every loop leaves its cell through a port pair       pm_csa on the extracted core, 64.1 degrees
                                                                                                                 at worst (met)
-4   Replica loop never checked                   high      1 pF MIM at the replica output, row pm_replica       pm_replica, 86.1 degrees at worst (met)
-5   Offset budget used the wrong gain            high      budget at the output, 8 mV each at 3 sigma           offset, offset_mismatch (54.9 mV, met)
+4   Replica loop never checked                   high      1 pF MIM at the replica output, row pm_replica       pm_replica, 77.1 degrees at worst (met)
+5   Offset budget used the wrong gain            high      budget at the output, 8 mV each at 3 sigma           offset, offset_mismatch (21.0 mV, met)
 6   Trim range missed the fast corners           medium    code 3 nominal, 0.76 to 1.32                         peaking rows at ff_cold, ff_hot
-7   1/f noise and Cgd of the input underbudgeted medium    L = 0.4 um, 504 um2 gate, 0.6 mA folded branch       enc_low in the noise bench (pending,
-                                                                                                                bias noise dominates)
+7   1/f noise and Cgd of the input underbudgeted medium    L = 0.4 um, 504 um2 gate, an input cascode in place  enc_low in the noise bench (579 e, met)
+                                                           of a large folded branch
 8   Shaper2 input common mode moves 0.25 V       medium    input pair sized for 1.0 V at ss_cold                function and gain rows at ss_cold
-9   High range had no noise budget               medium    high-range column, k = 6 for now                     enc_high_stretch, printed (unmet)
+9   High range had no noise budget               medium    high-range column, k = 6 (k = 12 gained 7 e on the   enc_high_stretch, 1180 e, printed (unmet)
+                                                           low range for twice the MIM area)
 10  Shaping resistor type was open               medium    res_high_po for every time constant                  peaking rows at ff_hot
 ==  ===========================================  ========  ===================================================  ==========================================
 
@@ -32,10 +34,10 @@ Second review
 ==  ===========================================  ========  ===================================================  ==========================================
 #   Failing case                                 Severity  Fix                                                  Covered by
 ==  ===========================================  ========  ===================================================  ==========================================
-1   Quiet shaper1 copy has a larger feedback     high      the core loads the quiet input with its own 2 pF     pm_shaper1 prints both instances, 82.1
-    factor, and no row covers it                           Cpz and six Mpz units from the replica level         degrees at worst (quiet copy, ff_cold, met)
-2   Gain ratio checked only at 5 pF              medium    the channel bench repeats both ranges at 10 pF and   gain_high, gain_low, gain_ratio, undershoot
-                                                           every value is judged                                and tail rows (5 and 10 pF)
+1   Quiet shaper1 copy has a larger feedback     high      the core loads the quiet input with its own 2 pF     pm_shaper1 prints both instances, 84.3
+    factor, and no row covers it                           Cpz and six Mpz units from the replica level         degrees at worst (ff_cold, extracted, met)
+2   Gain ratio checked only at 5 pF              medium    the channel bench repeats both ranges at 10 pF and   gain_ratio 3.897 at 10 pF, ff_hot (met);
+                                                           every value is judged                                10 pF reads 1.3% below 5 pF
 3   A range change that does not settle passes   medium    the channel bench changes range both ways and        range_settle_down, range_settle_up (met);
     every row                                              prints the distance 2 us later                       model_bench (pending)
 ==  ===========================================  ========  ===================================================  ==========================================
@@ -43,19 +45,31 @@ Second review
 Review of the first landing
 ---------------------------
 
+Schematic figures come from ``make schematic`` on commit ed2486a, extracted-core
+figures from the CI run on the same commit, both worst over the five corners and
+the 20 mismatch samples where the row has them.
+
 ==  ===========================================  ========  ===================================================  ==========================================
 #   Failing case                                 Severity  Fix                                                  Covered by
 ==  ===========================================  ========  ===================================================  ==========================================
-11  Bias noise swamps the ENC (6,100 e)          high      open                                                 enc_low (pending, 6074 e at tt); the noise
-                                                                                                                bench ranks its five largest contributors
-12  The channel has no DC operating point        high      the small-signal benches turn off ngspice's          noise and loops benches at every corner;
-                                                           transient fallback and check the rest levels, so a   tests of the operating point check
-                                                           missing or false operating point fails the run
-13  Shaper2 is slow, so the trim runs out at tt  high      open                                                 peaking, undershoot and tail rows (pending)
-14  Mismatch doubles the undershoot and tail     high      open                                                 undershoot and tail rows under mismatch
-                                                                                                                (pending)
-15  Offset margin is thin                        medium    open                                                 offset_mismatch (54.9 mV, met)
-16  The common-mode loop has little gain         low       open                                                 pm_cmfb (81.7 degrees at worst, met)
+11  Bias noise swamps the ENC (6,100 e)          high      every core and shaper1 bias gate filtered by a long  enc_low: 568 e schematic, 579 e extracted
+                                                           pfet chain and a MOS capacitor (corner near 1.5      (ss_hot, met); the noise testbench ranks
+                                                           kHz), source and fold sink at large overdrive, an    its five largest contributors, led by the
+                                                           input cascode                                        input device
+12  The channel has no DC operating point        high      the small-signal benches turn off ngspice's          noise and loops testbenches at every
+                                                           transient fallback and check the rest levels, so a   corner and crossing; tests of the
+                                                           missing or false operating point fails the run       operating point check
+13  Shaper2 is slow, so the trim runs out at tt  high      shaper2 testbench fits its poles at every code; the  trim code 3 at tt; peaking 64.9 to 75.6 ns,
+                                                           poles moved to 6.3 MHz, 0.80 damping at code 3 to    undershoot 0%, tail 0.53% at worst
+                                                           take up the chain's fixed lags                       (extracted, met)
+14  Mismatch doubles the undershoot and tail     high      cause confirmed from the unit thresholds of each     undershoot 0.002% and tail 0.57% under
+                                                           sample; triode units now 45 um long, quiet units on  mismatch (extracted, met)
+                                                           a filtered vgf, high-range Mf switched with Cf
+15  Offset margin is thin                        medium    NMOS OTA pair and long sinks in shaper2, shaper1's   offset_mismatch 18.9 mV schematic, 21.0 mV
+                                                           mirror 1:5.5 with larger bias devices                extracted (met)
+16  The common-mode loop has little gain         low       CMFB with an NMOS lvt pair, mirror load and an RC    pm_cmfb 62.6 degrees (ff_cold, met); common
+                                                           zero                                                 mode within 3 mV of vcm at every corner;
+                                                                                                                crossings table
 17  Peaking time read on a coarse time grid      low       the peak is interpolated by a parabola through the   peaking rows and the trim code; tests of
                                                            largest sample and its neighbours, in the trim run   the peak script
                                                            and the measurement alike

@@ -13,51 +13,70 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 ## Results
 
-Schematic figures from `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 7ef5835 (every block simulated from its SPICE netlist, no layout). The whole CI run took 82 s on 8 cores, and one channel run takes about 14 s (`signoff sim signoff/pavcsa.toml channel --corner tt --samples 0`). The worst value over the five corners is given, and over 20 mismatch samples where the row has them. The margin is the distance to the limit, negative where the row is missed.
+Two runs give the figures below, both worst over the five corners and over the 20 mismatch samples where the row has them.
 
-| Row | Limit | Worst | Where | Margin | Status |
+- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit ed2486a. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took 5 min 14 s on 8 cores, and one channel run with the extracted core takes about 47 s.
+- Schematic: `make schematic` on commit ed2486a, every block from its SPICE netlist. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
+
+The margin is the extracted figure's distance to the limit.
+
+| Row | Limit | Schematic | Extracted core | Margin | Status |
 |---|---|---|---|---|---|
-| Whole channel at typical, worst error | at most 15% | 11.6% | tt | 3.4% | met |
-| Whole channel at every corner | at most 15% | 38.1% | ss_hot | -23.1% | missed, pending |
-| Gain, high range | 4.25 to 5.75 mV/fC | 4.46 mV/fC | ss_cold | 0.21 mV/fC | met |
-| Gain, low range | 17.0 to 23.0 mV/fC | 17.7 mV/fC | ss_cold | 0.73 mV/fC | met |
-| Gain ratio | 3.88 to 4.12 | 3.883 | ff_hot | 0.003 | met |
-| Gain ratio under mismatch | 3.88 to 4.12 | 3.924 | tt, sample 16 | 0.044 | met |
-| Peaking time, high range | 59.5 to 80.5 ns | 93.6 ns | ss_hot | -13.1 ns | missed, pending |
-| Peaking time, low range | 59.5 to 80.5 ns | 96.7 ns | ss_hot | -16.2 ns | missed, pending |
-| Undershoot, high range | at most 1% | 2.23% | tt | -1.23% | missed, pending |
-| Undershoot, low range | at most 1% | 2.19% | tt | -1.19% | missed, pending |
-| Undershoot under mismatch, high and low range | at most 1% | 3.16% and 3.85% | tt, sample 12 | -2.85% | missed, pending |
-| Tail 250 ns after the peak, high range | at most 1% | 1.31% | ss_hot | -0.31% | missed, pending |
-| Tail 250 ns after the peak, low range | at most 1% | 1.26% | ss_hot | -0.26% | missed, pending |
-| Tail under mismatch, high range | at most 1% | 0.990% | tt, sample 13 | 0.010% | met |
-| Tail under mismatch, low range | at most 1% | 1.34% | tt, sample 12 | -0.34% | missed, pending |
-| Differential offset | within 60 mV | 0.16 mV | ss_cold | 59.8 mV | met |
-| Differential offset, 3 sigma of 20 samples | within 60 mV | 54.9 mV | tt | 5.1 mV | met |
-| Power at typical | at most 6.5 mW | 5.56 mW | tt | 0.94 mW | met |
-| ENC at 10 pF, low range | at most 800 e | 6560 e | ss_hot | -5760 e | missed, pending |
-| ENC at 10 pF, low and high range (stretch) | at most 500 e | 6560 e and 6989 e | ss_hot | | missed, stretch |
-| Phase margin, CSA (both ranges, 5 and 10 pF) | at least 55 deg | 81.0 deg | ss_cold | 26.0 deg | met |
-| Phase margin, replica | at least 55 deg | 86.1 deg | tt | 31.1 deg | met |
-| Phase margin, shaper1 (both instances) | at least 55 deg | 82.0 deg | ff_cold | 27.0 deg | met |
-| Phase margin, shaper2 (differential) | at least 55 deg | 113.9 deg | ss_hot | 58.9 deg | met |
-| Phase margin, CMFB | at least 55 deg | 81.7 deg | ff_hot | 26.7 deg | met |
-| Reference start-up | 95 to 105% | 100.0% | every corner | 5.0% | met |
-| INL, 10 to 165 fC, high range (stretch) | at most 1% | 0.14% | tt | 0.86% | met, stretch |
-| Range change settles in 2 us, both directions | at most 1% of full scale | 0.048% | ss_hot | 0.95% | met |
-| Model rows | | | | | not built, pending |
+| Whole channel at typical, worst error | ≤ 15% | 4.2% (tt) | 5.24% (tt) | 9.76% | met |
+| Whole channel at every corner | ≤ 15% | 13.4% (ss_cold) | 8% (ss_hot) | 7% | met |
+| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 4.63 mV/fC (ss_cold) | 5.28 mV/fC (ff_cold) | 0.469 mV/fC | met |
+| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 18.8 mV/fC (ss_cold) | 21.0 mV/fC (ff_cold) | 2 mV/fC | met |
+| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.11 (ss_cold) | 3.9 (ff_hot) | 0.0172 | met |
+| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.11 (tt sample 19) | 3.94 (tt sample 16) | 0.0568 | met |
+| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 76.8 ns (ss_cold) | 64.9 ns (ff_cold) | 5.44 ns | met |
+| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 79.4 ns (ss_cold) | 75.6 ns (ss_hot) | 4.9 ns | met |
+| Undershoot, high range | ≤ 1% | 0% (tt) | 0% (tt) | 1% | met |
+| Undershoot, low range | ≤ 1% | 0% (tt) | 0% (tt) | 1% | met |
+| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0% (tt sample 1) | 1% | met |
+| Undershoot under mismatch, low range | ≤ 1% | 0.0357% (tt sample 12) | 0% (tt sample 1) | 1% | met |
+| Tail 250 ns after the peak, high range | ≤ 1% | 0.696% (ss_cold) | 0.454% (ss_hot) | 0.546% | met |
+| Tail 250 ns after the peak, low range | ≤ 1% | 0.595% (ss_cold) | 0.526% (ff_hot) | 0.474% | met |
+| Tail under mismatch, high range | ≤ 1% | 0.619% (tt sample 6) | 0.457% (tt sample 8) | 0.543% | met |
+| Tail under mismatch, low range | ≤ 1% | 0.559% (tt sample 5) | 0.568% (tt sample 15) | 0.432% | met |
+| Differential offset | ≥ -60 and ≤ 60 mV | 0.0457 mV (ss_cold) | 0.021 mV (ss_cold) | 60.0 mV | met |
+| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -18.9 mV (tt, 3sigma of 20 samples) | -21.0 mV (tt, 3sigma of 20 samples) | 39.0 mV | met |
+| Power at typical | ≤ 6.5 mW | 6.31 mW (tt) | 6.31 mW (tt) | 0.192 mW | met |
+| ENC at 10 pF, low range | ≤ 800 e | 568.5 e (ss_hot) | 579.1 e (ss_hot) | 220.9 e | met |
+| ENC at 10 pF, low range (stretch) | ≤ 500 e | 568.5 e (ss_hot) | 579.1 e (ss_hot) | -79.1 e | missed, stretch |
+| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1185 e (ss_hot) | 1180 e (ss_hot) | -680.0 e | missed, stretch |
+| Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 66.1 deg (ss_hot) | 64.1 deg (ss_hot) | 9.14 deg | met |
+| Phase margin, replica | ≥ 55 deg | 78.8 deg (ff_cold) | 77.1 deg (ff_hot) | 22.1 deg | met |
+| Phase margin, shaper1 (both instances) | ≥ 55 deg | 82.3 deg (ff_cold) | 84.3 deg (ff_cold) | 29.3 deg | met |
+| Phase margin, shaper2 (differential) | ≥ 55 deg | 90.0 deg (ss_cold) | 88.9 deg (ss_cold) | 33.9 deg | met |
+| Phase margin, CMFB | ≥ 55 deg | 62.6 deg (ff_cold) | 62.6 deg (ff_cold) | 7.63 deg | met |
+| Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ss_cold) | 100.0% (ss_cold) | 5% | met |
+| Model peak, high range | ≤ 3% | | | | not built, pending |
+| Model peak, low range | ≤ 3% | | | | not built, pending |
+| Model testbench failures | ≤ 0 | | | | not built, pending |
+| INL, 10 to 165 fC, high range (stretch) | ≤ 1% | 0.0664% (tt) | 0.0888% (tt) | 0.911% | met, stretch |
+| Range change to low settles in 2 us | ≤ 1% | 0.0304% (ss_cold) | 0.0269% (ff_cold) | 0.973% | met |
+| Range change to high settles in 2 us | ≤ 1% | 0.0584% (ss_cold) | 0.0263% (ss_hot) | 0.974% | met |
 
-The gain, ratio, undershoot and tail rows are taken at 5 pF and 10 pF, and the worse of the two is judged. At typical the trim picks code 0 because the chain peaks at 91 ns at code 3, so the trim range is used up. Two met rows have almost no margin: the gain ratio at ff_hot and the high-range tail under mismatch. The noise is almost all bias and reference noise multiplied by the core's current mirrors (the noise bench lists the five largest contributors in its log).
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The trim picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The gain ratio has the least margin: the low range rises more slowly, so its gain reads 1.3% lower at 10 pF than at 5 pF, and the extracted core reads about 2.5% lower than the schematic because of wiring from the input to the feedback node. A small trim capacitor on the high range (xcf5) centres the extracted ratio. The power row holds at typical alone, and the fast and the slow-with-low-resistor crossings draw up to 9.5 mW (see `doc/crossings.md`).
+
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.7% of 1/Cf (limit 95 to 105%). The drawn core is 287 by 370 um.
+
+![core layout](doc/core_layout.png)
+
+Two planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup (it stays off at ss_cold and ff_cold), and a pole-zero unit drawn as a dummy fails LVS of the core.
 
 ## Using it
 
-You need the tools that CI uses: ngspice 45, Python 3, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, and `signoff/pending` lists every row and part that is not met yet, with its reason.
+You need the tools that CI uses: ngspice 45, Magic, Python 3, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, and `signoff/pending` lists every row and part that is not met yet, with its reason.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
+| `make layout` | draws the core in Magic into `build/layout/core.gds` |
+| `make schematic` | runs every testbench with every block from its SPICE netlist |
+| `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 
 ## Ports
 
@@ -74,7 +93,9 @@ You need the tools that CI uses: ngspice 45, Python 3, the sky130A PDK under `$P
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, noise, loops, linearity, startup), the shared stimulus and the measurement scripts that they source (trim, peak, pulse, operating point, Tian probe, linearity fit, noise ranking) |
-| tests/ | tests of the measurement scripts, with their input decks in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| benches/ | ngspice testbenches (channel, noise, loops, linearity, startup, shaper2, core), the shared stimulus and the measurement scripts that they source (trim, peak, pulse, operating point, Tian probe, linearity fit, noise ranking, biquad fit, step) |
+| layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
+| sweeps/ | the configuration of the crossings |
+| tests/ | tests of the measurement scripts, with their input decks in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | design notes, the design review table, the crossings table and the layout picture |
