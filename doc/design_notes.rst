@@ -194,7 +194,7 @@ Gain ratio low on the extracted core
   the input to csa_f adds to the small low-range Cf four times as much as to the
   high range, and the low range also rises more slowly, so its gain reads 1.3%
   lower at 10 pF than at 5 pF. Moving pzq's track away from pz cut 75 fF of
-  coupling but left the ratio at 3.807. A 53 fF MIM (xcf5) in parallel with the
+  coupling and moved the ratio from 3.828 to 3.807. A 53 fF MIM (xcf5) in parallel with the
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
