@@ -44,12 +44,8 @@ optran 1 1 1 0 10u 0
 
 set code = 0
 while $code lt 8
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam b0=$&bit0
-  alterparam b1=$&bit1
-  alterparam b2=$&bit2
+  let code = $code
+  source benches/code.ngc
   reset
   echo "shaper2: code $code"
 
