@@ -30,6 +30,13 @@ foreach detector 5p 10p
   let wave = v(outp) - v(outn)
   echo "channel: detector $detector"
 
+  * differential output at 5 pF for the datasheet's plots
+  if $first eq 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata channel_wave.txt wave
+  end
+
   * offset and power from the quiet time
   meas tran offset_v avg wave from=1u to=1.9u
   meas tran supply_a avg i(vsup) from=1u to=1.9u
