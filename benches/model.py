@@ -250,7 +250,7 @@ def run_icarus(folder, testbench):
     done = subprocess.run(["vvp", "-n", str(build)], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder/f"{testbench.stem}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*(Error|FATAL)", output, re.MULTILINE | re.IGNORECASE):
+    if done.returncode != 0 or error_lines(output) or "FATAL" in output:
         raise BenchError(f"vvp {testbench.name} failed:\n{output[-800:]}")
     return output
 

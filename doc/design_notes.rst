@@ -198,6 +198,30 @@ Gain ratio low on the extracted core
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
+Model
+-----
+
+Shaper1's loop lag left out
+  The first model had shaper2's fitted real pole as its only lag. At tt with the
+  extracted core it read 0.67% high on the high range and 1.34% high on the low
+  range. The .ac fit of shaper1's transimpedance gives a second real pole of
+  1.7 ns beside its 42 ns decay. Both lags now act as one pole of their sum, and
+  the same run reads 0.05% and 0.62% high.
+
+Range changes inside the core's tails
+  The core testbench first used the channel testbench's timing, with the low-range
+  pulse 2.5 us after a range change. The pulse's tail fit then took up the change's
+  own slow recovery, and on the schematic both changes read about +22 fC into
+  shaper1 in the first 150 ns. Every pulse and change now stands 5 us from the one
+  before. A change to the low range then drives 22.2 fC and a change to the high
+  range -8.3 fC on the schematic, and 27.6 and -23.9 fC on the extracted core, all
+  at tt.
+
+Error lines that were figures
+  The model testbench first failed any ngspice run with a line starting with
+  "error", which caught the channel testbench's own error_pct figure. Only lines
+  starting with "Error" or "ERROR" as a word now count.
+
 Testbenches
 -----------
 
