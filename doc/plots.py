@@ -3,7 +3,6 @@
 
 import pathlib
 import re
-import subprocess
 import sys
 
 import matplotlib
@@ -18,13 +17,12 @@ import model  # noqa: E402
 ELECTRON = 1.602176634e-19
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit("plots: no commit to name the runs by")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + ("+changes" if dirty else "")
+def commit(build):
+    """Commit of the runs, as make plots wrote it before them."""
+    path = build/"commit"
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run make plots")
+    return path.read_text().strip()
 
 
 def printed(path):
@@ -52,7 +50,7 @@ def table(path):
 
 
 def save(figure, path, footer):
-    figure.text(0.01, 0.01, footer, fontsize=6, color="0.4")
+    figure.text(0.01, 0.01, footer, fontsize=6, color="0.4", va="bottom")
     figure.savefig(path, dpi=100, metadata={"Software": "doc/plots.py"})
     plt.close(figure)
     print(f"plots: wrote {path.relative_to(ROOT)}")
@@ -118,10 +116,10 @@ def noise(run, noise_run, records, out, label, record_label):
     axes[1].set_ylabel("ENC (electrons)")
     axes[1].legend(fontsize=7)
     axes[1].grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(figure, out/"plot_noise.png",
-         f"Made by doc/plots.py: density from the block runs of {label}; ENC from {record_label} "
-         f"and the noise testbench of {label}.")
+         f"Made by doc/plots.py. Density: block runs of the {label}.\n"
+         f"ENC: {record_label} (dots, with the formula as lines) and the noise testbench (squares).")
 
 
 def gain(records, out, record_label):
@@ -143,10 +141,10 @@ def main():
         sys.exit("usage: plots.py BUILD_FOLDER OUT_FOLDER")
     build = pathlib.Path(sys.argv[1]).resolve()
     out = pathlib.Path(sys.argv[2]).resolve()
-    label = f"model and noise testbenches at tt on {commit()}, core extracted"
+    label = f"model and noise testbenches at tt on {commit(build)}, core extracted"
     record_label = "make records, the model on model/params_tt.svh"
     pulses(build/"model"/"spec"/"model"/"tt", out, label)
-    trim(build/"trim"/"spec"/"trim_sweep"/"tt", out, f"trim sweep at tt on {commit()}, core extracted")
+    trim(build/"trim"/"spec"/"trim_sweep"/"tt", out, f"trim sweep at tt on {commit(build)}, core extracted")
     noise(build/"model"/"spec"/"model"/"tt", build/"model"/"spec"/"noise"/"tt", ROOT/"doc"/"records", out, label,
           record_label)
     gain(ROOT/"doc"/"records", out, record_label)
