@@ -17,9 +17,10 @@ ELECTRON = 1.602176634e-19
 # Files whose subcircuits signoff supplies in $SIGNOFF_NETLIST
 CELL_FILES = {"inv.spice", "reference.spice", "core.spice", "shaper1.spice", "shaper2.spice"}
 
-# pulses and range changes of the core testbench
+# Pulses and range changes of the core testbench. Each change is made once 5 us
+# after a pulse and once 2.5 us after one, with the pulse's start and range.
 PULSES = {"high": (2e-6, 165e-15), "low": (12e-6, 40e-15)}
-CHANGES = {"down": (7e-6, "low"), "up": (17e-6, "high")}
+CHANGES = {"down": ((7e-6, 2e-6), (22.5e-6, 20e-6), "low"), "up": ((17e-6, 12e-6), (30e-6, 27.5e-6), "high")}
 PULSE_CENTRE = 2.5e-9
 FAST_WINDOW = 150e-9
 TAIL_FROM, TAIL_TO = 0.3e-6, 1.5e-6
@@ -123,6 +124,40 @@ def change_charge(time, current, start, baseline_from):
         raise BenchError(f"no baseline before the range change at {start*1e6:g} us")
     fast = window(time, start, start + FAST_WINDOW)
     return np.trapezoid(current[fast] - current[before].mean(), time[fast])
+
+
+def csa_step(time, voltage, start, charge):
+    """Step per charge and decay of the CSA output after a charge pulse at
+    start, from the exponential fitted between 0.3 and 1.5 us, carried back to
+    the pulse's centre. A falling output gives a positive step."""
+    before = window(time, start - 0.5e-6, start - 10e-9)
+    if before.sum() < 10:
+        raise BenchError(f"no CSA baseline before the pulse at {start*1e6:g} us")
+    amplitude, decay = tail_fit(time, voltage - voltage[before].mean(), start + TAIL_FROM, start + TAIL_TO)
+    step = -amplitude*math.exp((TAIL_FROM - PULSE_CENTRE)/decay)
+    if step <= 0:
+        raise BenchError(f"the CSA output does not fall after the pulse at {start*1e6:g} us")
+    return step/charge, decay
+
+
+def remaining(time, voltage, change, pulse):
+    """What is left of a pulse's CSA step just before a range change, in the
+    direction of a positive charge's step (falling)."""
+    before = window(time, pulse - 0.5e-6, pulse - 10e-9)
+    last = window(time, change - 20e-9, change - 1e-9)
+    if before.sum() < 10 or last.sum() < 2:
+        raise BenchError(f"no CSA level before the range change at {change*1e6:g} us")
+    return voltage[before].mean() - voltage[last].mean()
+
+
+def switch_law(rest, after):
+    """Charge of a range change as q0 + slope*v, from (v, q) at two remaining
+    CSA steps v."""
+    (v_rest, q_rest), (v_after, q_after) = rest, after
+    if abs(v_after - v_rest) < 1e-3:
+        raise BenchError("the two range changes see the same CSA level")
+    slope = (q_after - q_rest)/(v_after - v_rest)
+    return q_rest - slope*v_rest, slope
 
 
 # ---- shaper1: transimpedance with a lag
@@ -271,16 +306,23 @@ def block_parameters(folder, header, netlist, code):
                   "swing_max_v"], "the shaper testbench")
 
     # core from its transient
-    wave = read_columns(folder/"core_tran.txt", ["time", "i(vpz)"])
-    time, current = wave["time"], wave["i(vpz)"]
+    wave = read_columns(folder/"core_tran.txt", ["time", "i(vpz)", "v(csa)"])
+    time, current, csa = wave["time"], wave["i(vpz)"], wave["v(csa)"]
     core = {name: charge_response(time, current, start, charge) for name, (start, charge) in PULSES.items()}
+    steps = {name: csa_step(time, csa, start, charge) for name, (start, charge) in PULSES.items()}
     signal = core["high"]["sign"]
     if core["low"]["sign"] != signal:
         raise BenchError("the two ranges drive the core's charge in opposite directions")
+
+    # each range change as a detector charge that grows with the CSA step left
     switch = {}
-    for name, (start, new_range) in CHANGES.items():
-        charge = change_charge(time, current, start, start - 0.5e-6)
-        switch[name] = charge/(signal*core[new_range]["gain"])
+    for name, (quiet, late, new_range) in CHANGES.items():
+        points = []
+        for change, pulse in (quiet, late):
+            charge = change_charge(time, current, change, change - 0.5e-6)
+            points.append((remaining(time, csa, change, pulse)*1e3,
+                           charge/(signal*core[new_range]["gain"])*1e15))
+        switch[name] = switch_law(*points)
 
     # shaper1 from the .ac transimpedance
     ac = read_columns(folder/"shapers_ac.txt", ["frequency", "z1", "bq_h"])
@@ -306,7 +348,10 @@ def block_parameters(folder, header, netlist, code):
         "CORE_RISE_HIGH_NS": core["high"]["rise"]*1e9, "CORE_RISE_LOW_NS": core["low"]["rise"]*1e9,
         "CORE_DECAY_HIGH_NS": core["high"]["decay"]*1e9, "CORE_DECAY_LOW_NS": core["low"]["decay"]*1e9,
         "CORE_RESIDUE_HIGH": core["high"]["residue"], "CORE_RESIDUE_LOW": core["low"]["residue"],
-        "SWITCH_DOWN_FC": switch["down"]*1e15, "SWITCH_UP_FC": switch["up"]*1e15,
+        "CSA_GAIN_HIGH_MV_FC": steps["high"][0]*1e-12, "CSA_GAIN_LOW_MV_FC": steps["low"][0]*1e-12,
+        "CSA_DECAY_HIGH_NS": steps["high"][1]*1e9, "CSA_DECAY_LOW_NS": steps["low"][1]*1e9,
+        "SWITCH_DOWN_FC": switch["down"][0], "SWITCH_UP_FC": switch["up"][0],
+        "SWITCH_DOWN_FC_MV": switch["down"][1], "SWITCH_UP_FC_MV": switch["up"][1],
         "S1_GAIN_MV_FC": resistance/tau1*1e-12, "S1_DECAY_NS": tau1*1e9, "S1_LAG_NS": lag1*1e9,
         "S2_GAIN": gain2, "S2_FN_MHZ": fn, "S2_ZETA": zeta, "S2_LAG_NS": lag2,
         "BASE_HIGH_MV": 1000*gain2*rest["high"] + offset_mv, "BASE_LOW_MV": 1000*gain2*rest["low"] + offset_mv,
@@ -322,8 +367,11 @@ COMMENTS = {
     "CORE_RISE_HIGH_NS": "first-order rise of that charge",
     "CORE_DECAY_HIGH_NS": "feedback decay",
     "CORE_RESIDUE_HIGH": "pole-zero residue, tail charge over main charge",
+    "CSA_GAIN_HIGH_MV_FC": "CSA output step per detector charge",
+    "CSA_DECAY_HIGH_NS": "and its decay",
     "SWITCH_DOWN_FC": "detector-referred charge of a change to the low range",
     "SWITCH_UP_FC": "and to the high range",
+    "SWITCH_DOWN_FC_MV": "added charge per mV of CSA step left at the change",
     "S1_GAIN_MV_FC": "shaper1 step per charge at its input",
     "S1_LAG_NS": "shaper1 loop lag",
     "S2_GAIN": "shaper2 DC gain, differential",

@@ -16,10 +16,12 @@
 vsup vdd 0 {vdd}
 xref vdd 0 ibc ib1 ib1q ib2 vcm reference
 
-* Range pin, high from the start, low from 7 us and high again from 17 us. Each
-* pulse and change stands 5 us from the one before, so every tail has died away.
-vrange rangesrc 0 pwl(0 {vdd*rstart} 7u {vdd*rstart} 7.001u {vdd*(rstart + rswitch*(1 - 2*rstart))}
-+ 17u {vdd*(rstart + rswitch*(1 - 2*rstart))} 17.001u {vdd*rstart})
+* Range pin. The first two changes come 5 us after a pulse, so every tail has
+* died away, and the last two 2.5 us after one, for the charge that the CSA's
+* remaining output adds. The low range runs from 7 to 17 us and 22.5 to 30 us.
+.param lo={vdd*(rstart - rswitch*rstart)} up={vdd*(rstart + rswitch*(1 - rstart))}
+vrange rangesrc 0 pwl(0 {up} 7u {up} 7.001u {lo} 17u {lo} 17.001u {up} 22.5u {up} 22.501u {lo}
++ 30u {lo} 30.001u {up})
 rrange rangesrc range 1k
 
 * trim pins
@@ -30,9 +32,10 @@ rtp0 tp0src tp0 1k
 rtp1 tp1src tp1 1k
 rtp2 tp2src tp2 1k
 
-* detector, 165 fC at 2 us on the high range and 40 fC at 12 us on the low range
+* detector, full scale at 2 and 20 us on the high range and at 12 and 27.5 us on the low range
 cdet in 0 {cdet}
-iin 0 in pwl(0 0 2u 0 2.001u 41.25u 2.004u 41.25u 2.005u 0 12u 0 12.001u 10u 12.004u 10u 12.005u 0)
+iin 0 in pwl(0 0 2u 0 2.001u 41.25u 2.004u 41.25u 2.005u 0 12u 0 12.001u 10u 12.004u 10u 12.005u 0
++ 20u 0 20.001u 41.25u 20.004u 41.25u 20.005u 0 27.5u 0 27.501u 10u 27.504u 10u 27.505u 0)
 
 * core, its pole-zero current read in vpz
 xdut vdd 0 ibc in csa csa rep rep pz pzq range core
@@ -81,13 +84,13 @@ foreach highrange 1 0
   end
 end
 
-* both pulses and both range changes, 5 pF
+* pulses and range changes, 5 pF
 alterparam rswitch=1
 alterparam rstart=1
 alterparam cdet=5p
 reset
 save i(vpz) i(vpzq) v(s1) v(s1q) v(csa)
-tran 0.2n 18u 0 1n
+tran 0.2n 31u 0 1n
 if $sim_status ne 0
   echo "Error: the transient did not finish"
 end

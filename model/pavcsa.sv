@@ -38,6 +38,12 @@ module pavcsa_model #(
   real baseline [0:1];
   real noise_charge [0:1];
   real switch_charge [0:1];
+  real switch_per_mv [0:1];
+  real csa_gain [0:1];
+  real csa_decay [0:1];
+
+  // CSA output step left from earlier charge, in mV, which sets part of a range change's charge
+  real residual;
 
   real state [0:5];
   real transition [0:1][0:47];
@@ -261,10 +267,16 @@ module pavcsa_model #(
     baseline[LOW] = BASE_LOW_MV * 1.0e-3;
     switch_charge[HIGH] = SWITCH_UP_FC;
     switch_charge[LOW] = SWITCH_DOWN_FC;
+    switch_per_mv[HIGH] = SWITCH_UP_FC_MV;
+    switch_per_mv[LOW] = SWITCH_DOWN_FC_MV;
+    csa_gain[HIGH] = CSA_GAIN_HIGH_MV_FC;
+    csa_gain[LOW] = CSA_GAIN_LOW_MV_FC;
+    csa_decay[HIGH] = CSA_DECAY_HIGH_NS;
+    csa_decay[LOW] = CSA_DECAY_LOW_NS;
 
     // check the time constants
     if (!(CORE_RISE_HIGH_NS > 0.0 && CORE_RISE_LOW_NS > 0.0 && CORE_DECAY_HIGH_NS > 0.0 &&
-          CORE_DECAY_LOW_NS > 0.0 && S1_DECAY_NS > 0.0 && S1_LAG_NS >= 0.0 && S2_LAG_NS > 0.0 && S2_FN_MHZ > 0.0 &&
+          CORE_DECAY_LOW_NS > 0.0 && CSA_DECAY_HIGH_NS > 0.0 && CSA_DECAY_LOW_NS > 0.0 && S1_DECAY_NS > 0.0 && S1_LAG_NS >= 0.0 && S2_LAG_NS > 0.0 && S2_FN_MHZ > 0.0 &&
           S2_ZETA > 0.0 && S2_GAIN != 0.0 && SWING_V > 0.0 && STEP_NS > 0.0))
       $fatal(1, "Error: pavcsa_params.svh holds a time constant, frequency or gain that is not positive");
 
@@ -283,6 +295,7 @@ module pavcsa_model #(
     started = 0;
     rest(set, baseline[set]);
     vdiff = state[SHAPER2];
+    residual = 0.0;
 
     forever begin
       // Sample half-way through the step, so that no driver changing on the step grid races with it.
@@ -300,9 +313,14 @@ module pavcsa_model #(
         end else if (sampled_range != set) begin
           set = sampled_range;
           load(set);
-          switch_current = switch_charge[set] / STEP_NS;
+          switch_current = (switch_charge[set] + switch_per_mv[set] * residual) / STEP_NS;
         end
       end
+
+      // CSA step left by the detector charge, exact for the current held over the step.
+      // It is a voltage, so it carries across a range change unscaled.
+      residual = residual * $exp(-STEP_NS / csa_decay[set]) +
+                 csa_gain[set] * current * csa_decay[set] * (1.0 - $exp(-STEP_NS / csa_decay[set]));
       current += switch_current;
 
       // add the input charge noise

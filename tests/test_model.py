@@ -88,6 +88,12 @@ def parameters(name):
     return found
 
 
+def residual_mv(p, suffix, charge_fc, delay_ns):
+    """CSA step left delay_ns after the start of a trapezoid pulse, whose
+    charge arrives on average 2.5 ns after its start."""
+    return charge_fc * p[f"CSA_GAIN_{suffix}_MV_FC"] * math.exp(-(delay_ns - 2.5) / p[f"CSA_DECAY_{suffix}_NS"])
+
+
 def equations_pulse(p, suffix, charge_fc, step_ns=0.02, end_ns=1000.0):
     """Peak, peaking time and last value of the model's equations for one
     trapezoid of the channel testbench, baseline left out, by Runge-Kutta at a
@@ -205,14 +211,26 @@ class Detail(unittest.TestCase):
 
     def test_range_change_charges(self):
         """Each change brings its charge through the new range, plus the step
-        between the baselines."""
+        between the baselines. The change to high comes 8 us after a 40 fC
+        pulse, whose CSA step adds its own share."""
         step = self.p["BASE_LOW_MV"] - self.p["BASE_HIGH_MV"]
         gain_low = equations_pulse(self.p, "LOW", 1.0, end_ns=200.0)[0] * 1000
         gain_high = equations_pulse(self.p, "HIGH", 1.0, end_ns=200.0)[0] * 1000
         down = self.p["SWITCH_DOWN_FC"] * gain_low + step
-        up = self.p["SWITCH_UP_FC"] * gain_high - step
+        charge = self.p["SWITCH_UP_FC"] + self.p["SWITCH_UP_FC_MV"] * residual_mv(self.p, "LOW", 40.0, 8000.0)
+        up = charge * gain_high - step
         self.assertAlmostEqual(value(self.text, "switch_down_mv") / down, 1.0, delta=0.01)
         self.assertAlmostEqual(value(self.text, "switch_up_mv") / up, 1.0, delta=0.01)
+
+    def test_change_after_pulse(self):
+        print("model: a range change 2.5 us after a pulse", flush=True)
+        status, text = run("model_residual_tb.sv")
+        self.assertEqual(status, 0, text)
+        gain_high = equations_pulse(self.p, "HIGH", 1.0, end_ns=200.0)[0] * 1000
+        left = residual_mv(self.p, "LOW", 40.0, 2500.0)
+        self.assertGreater(abs(self.p["SWITCH_UP_FC_MV"] * left), abs(self.p["SWITCH_UP_FC"]))
+        up = (self.p["SWITCH_UP_FC"] + self.p["SWITCH_UP_FC_MV"] * left) * gain_high
+        self.assertAlmostEqual(value(text, "switch_up_mv") / up, 1.0, delta=0.01)
 
     def test_tails(self):
         print("model: tails 1 us after a pulse against the equations", flush=True)

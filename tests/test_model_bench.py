@@ -81,6 +81,44 @@ class CoreCharge(unittest.TestCase):
         self.assertAlmostEqual(charge, 2e-6*10e-9 + 2e-10*150e-9, delta=0.01*2e-14)
 
 
+class CsaOutput(unittest.TestCase):
+
+    def wave(self, step, decay, sign=-1.0):
+        time = np.arange(0, 4e-6, 1e-9)
+        after = time >= 2e-6 + 2.5e-9
+        return time, 0.66 + sign*step*np.exp(-(time - 2e-6 - 2.5e-9)/decay)*after
+
+    def test_known_step(self):
+        print("model bench: CSA step and decay from a known fall")
+        time, voltage = self.wave(0.12, 1.1e-6)
+        gain, decay = model.csa_step(time, voltage, 2e-6, 165e-15)
+        self.assertAlmostEqual(gain, 0.12/165e-15, delta=0.005*0.12/165e-15)
+        self.assertAlmostEqual(decay, 1.1e-6, delta=0.02e-6)
+
+    def test_rising_step_fails(self):
+        print("model bench: a CSA output that rises fails")
+        time, voltage = self.wave(0.12, 1.1e-6, sign=1.0)
+        with self.assertRaises(model.BenchError):
+            model.csa_step(time, voltage, 2e-6, 165e-15)
+
+    def test_remaining(self):
+        print("model bench: CSA step left at a range change")
+        time, voltage = self.wave(0.12, 1.1e-6)
+        left = model.remaining(time, voltage, 3.5e-6, 2e-6)
+        self.assertAlmostEqual(left, 0.12*math.exp(-(1.5e-6 - 2.5e-9 - 10e-9)/1.1e-6), delta=2e-4)
+        with self.assertRaises(model.BenchError):
+            model.remaining(time, voltage, 3.5e-6, 0.005e-6)
+
+    def test_switch_law_in_both_orders(self):
+        print("model bench: range-change charge against the CSA step left, in both orders")
+        for first, second in (((0.5, -20.0), (23.0, -55.0)), ((23.0, -55.0), (0.5, -20.0))):
+            offset, slope = model.switch_law(first, second)
+            self.assertAlmostEqual(slope, -35.0/22.5)
+            self.assertAlmostEqual(offset, -20.0 + 35.0/22.5*0.5)
+        with self.assertRaises(model.BenchError):
+            model.switch_law((1.0, 2.0), (1.0, 3.0))
+
+
 class ShaperFits(unittest.TestCase):
 
     def test_known_transimpedance(self):
