@@ -75,7 +75,8 @@ records: build
 # datasheet plots from runs at tt and the records
 plots: build
 	mkdir -p build/plots
-	git describe --always --dirty > build/plots/commit
+	{ git rev-parse --short HEAD | tr -d '\n'; \
+	  git diff --quiet HEAD -- spice benches model layout signoff sweeps ':!model/params_tt.svh' || printf '+changes'; echo; } > build/plots/commit
 	signoff sim $(CONFIG) model noise --corner tt --samples 0 -j 2 --out build/plots/model | tee build/plots-model.log
 	signoff sim sweeps/plots.toml trim_sweep --corner tt --samples 0 --out build/plots/trim | tee build/plots-trim.log
 	python3 doc/plots.py build/plots doc

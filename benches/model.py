@@ -441,14 +441,17 @@ def main():
     if testbench.name == "pavcsa_tb.sv":
         print(f"failures = {need(model, ['failures'], 'the model testbench')[0]:g}")
         return
-    model_high, model_low, model_tp_high, model_tp_low = need(
-        model, ["gain_high", "gain_low", "tp_high", "tp_low"], "the model's pulse testbench")
+    model_high, model_low, model_tp_high, model_tp_low, settle_down, settle_up = need(
+        model, ["gain_high", "gain_low", "tp_high", "tp_low", "settle_down_pct", "settle_up_pct"],
+        "the model's pulse testbench")
     print(f"channel_gain_high = {gain_high:.5g}")
     print(f"channel_gain_low = {gain_low:.5g}")
     print(f"gain_high = {model_high:.5g}")
     print(f"gain_low = {model_low:.5g}")
     print(f"tp_high = {model_tp_high:.4g}")
     print(f"tp_low = {model_tp_low:.4g}")
+    print(f"settle_down_pct = {settle_down:.4g}")
+    print(f"settle_up_pct = {settle_up:.4g}")
     print(f"error_high_pct = {100*abs(model_high/gain_high - 1):.4g}")
     print(f"error_low_pct = {100*abs(model_low/gain_low - 1):.4g}")
     for name, gain in (("high", model_high), ("low", model_low)):
