@@ -217,6 +217,19 @@ Range changes inside the core's tails
   range -8.3 fC on the schematic, and 27.6 and -23.9 fC on the extracted core, all
   at tt.
 
+Range change to the high range after a pulse
+  With one fixed charge for each range change, the model put +81 mV on the
+  output for the channel testbench's change to the high range, 2.5 us after a
+  full-scale low-range pulse, where the transistors give -31 mV (tt, extracted
+  core). The change's charge depends on the CSA output step left from the pulse.
+  Schematic core runs at tt, with the change 2.5 us after 20 or 40 fC or 1.5 us
+  after 40 fC, gave 2.6, 23.7 and 57.6 fC into shaper1 for 11.7, 23.0 and 48.2 mV
+  left at the CSA output, against -23.7 fC with no pulse. The model now keeps the CSA step as a state and adds a
+  charge in proportion to it, fitted from a change at rest and one 2.5 us after a
+  pulse. The same change now gives -62 mV in the model. The rest of the
+  difference is left, and the change to the low range reads -104 mV against
+  -110 mV.
+
 Error lines that were figures
   The model testbench first failed any ngspice run with a line starting with
   "error", which caught the channel testbench's own error_pct figure. Only lines

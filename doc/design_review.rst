@@ -20,7 +20,7 @@ Plan review
 4   Replica loop never checked                   high      1 pF MIM at the replica output, row pm_replica       pm_replica, 77.1 degrees at worst (met)
 5   Offset budget used the wrong gain            high      budget at the output, 8 mV each at 3 sigma           offset, offset_mismatch (21.0 mV, met)
 6   Trim range missed the fast corners           medium    code 3 nominal, 0.76 to 1.32                         peaking rows at ff_cold, ff_hot
-7   1/f noise and Cgd of the input underbudgeted medium    L = 0.4 um, 504 um2 gate, an input cascode in place  enc_low in the noise bench (579 e, met)
+7   1/f noise and input Cgd underbudgeted        medium    L = 0.4 um, 504 um2 gate, an input cascode in place  enc_low in the noise bench (579 e, met)
                                                            of a large folded branch
 8   Shaper2 input common mode moves 0.25 V       medium    input pair sized for 1.0 V at ss_cold                function and gain rows at ss_cold
 9   High range had no noise budget               medium    high-range column, k = 6 (k = 12 gained 7 e on the   enc_high_stretch, 1180 e, printed (unmet)
@@ -39,7 +39,8 @@ Second review
 2   Gain ratio checked only at 5 pF              medium    the channel bench repeats both ranges at 10 pF and   gain_ratio 3.897 at 10 pF, ff_hot (met);
                                                            every value is judged                                10 pF reads 1.3% below 5 pF
 3   A range change that does not settle passes   medium    the channel bench changes range both ways and        range_settle_down, range_settle_up (met);
-    every row                                              prints the distance 2 us later                       model_bench (pending)
+    every row                                              prints the distance 2 us later, and the model's      model_bench, 0 failures (met, CI on
+                                                           self-checking testbench checks its own changes       82fc87a)
 ==  ===========================================  ========  ===================================================  ==========================================
 
 Review of the first landing
