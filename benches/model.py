@@ -405,7 +405,6 @@ def electrons(variance_mv2, gain_mv_fc):
 def main():
     parser = argparse.ArgumentParser(description="Block runs, the model's parameters and its comparison with the channel")
     parser.add_argument("--testbench", default="model/pavcsa_pulse_tb.sv", help="model testbench to run in Icarus")
-    parser.add_argument("--save", help="also copy the parameter file here")
     arguments = parser.parse_args()
 
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
@@ -431,8 +430,6 @@ def main():
     values, misfit = block_parameters(folder, header, netlist, int(round(code)))
     text = parameter_file(values, corner, source)
     (folder/"pavcsa_params.svh").write_text(text)
-    if arguments.save:
-        pathlib.Path(arguments.save).write_text(text)
     log(f"shaper2 fit within {misfit:.2g}%")
 
     # the model in Icarus

@@ -111,13 +111,11 @@ alter iinq acmag = 0
 let offset_mv = 1000*($rest_diff - ($gain_p - gain_n)*($rest_s1 - $rest_s1q)/2)
 echo "s2_offset_mv = $&offset_mv"
 
-rusage time
 * shaper2's own output noise
 noise v(qoutp,qoutn) iin dec 20 1k 1g 1
 setplot previous
 wrdata shaper2_noise.txt onoise_spectrum
 destroy all
-rusage time
 
 * largest output, shaper1 driven either way
 dc iin -20u 20u 2u
