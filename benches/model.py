@@ -72,6 +72,14 @@ def window(time, start, stop):
     return (time >= start) & (time <= stop)
 
 
+def baseline(time, wave, start, what):
+    """Mean of wave over the 0.5 us that end 10 ns before start."""
+    before = window(time, start - 0.5e-6, start - 10e-9)
+    if before.sum() < 10:
+        raise BenchError(f"no baseline before {what} at {start*1e6:g} us")
+    return wave[before].mean()
+
+
 def tail_fit(time, current, start, stop):
     """Amplitude at start and time constant of the exponential that best fits
     current between start and stop. The time constant is searched on a grid and
@@ -98,10 +106,7 @@ def charge_response(time, current, start, charge):
     first 150 ns less the part of the fitted tail inside it. The rise is the
     first moment of that fast charge after the pulse's centre, which a
     first-order lag of time constant tau delays by exactly tau."""
-    before = window(time, start - 0.5e-6, start - 10e-9)
-    if before.sum() < 10:
-        raise BenchError(f"no baseline before the pulse at {start*1e6:g} us")
-    excess = current - current[before].mean()
+    excess = current - baseline(time, current, start, "the pulse")
     amplitude, decay = tail_fit(time, excess, start + TAIL_FROM, start + TAIL_TO)
     tail = amplitude*np.exp(-(time - start - TAIL_FROM)/decay)
     fast = window(time, start, start + FAST_WINDOW)
@@ -116,24 +121,19 @@ def charge_response(time, current, start, charge):
             "rise": rise, "residue": tail_charge/fast_charge, "decay": decay}
 
 
-def change_charge(time, current, start, baseline_from):
+def change_charge(time, current, start):
     """Charge driven out of the core in the first 150 ns after a range change,
     against the current before it."""
-    before = window(time, baseline_from, start - 10e-9)
-    if before.sum() < 10:
-        raise BenchError(f"no baseline before the range change at {start*1e6:g} us")
     fast = window(time, start, start + FAST_WINDOW)
-    return np.trapezoid(current[fast] - current[before].mean(), time[fast])
+    return np.trapezoid(current[fast] - baseline(time, current, start, "the range change"), time[fast])
 
 
 def csa_step(time, voltage, start, charge):
     """Step per charge and decay of the CSA output after a charge pulse at
     start, from the exponential fitted between 0.3 and 1.5 us, carried back to
     the pulse's centre. A falling output gives a positive step."""
-    before = window(time, start - 0.5e-6, start - 10e-9)
-    if before.sum() < 10:
-        raise BenchError(f"no CSA baseline before the pulse at {start*1e6:g} us")
-    amplitude, decay = tail_fit(time, voltage - voltage[before].mean(), start + TAIL_FROM, start + TAIL_TO)
+    rest = baseline(time, voltage, start, "the CSA pulse")
+    amplitude, decay = tail_fit(time, voltage - rest, start + TAIL_FROM, start + TAIL_TO)
     step = -amplitude*math.exp((TAIL_FROM - PULSE_CENTRE)/decay)
     if step <= 0:
         raise BenchError(f"the CSA output does not fall after the pulse at {start*1e6:g} us")
@@ -143,11 +143,11 @@ def csa_step(time, voltage, start, charge):
 def remaining(time, voltage, change, pulse):
     """What is left of a pulse's CSA step just before a range change, in the
     direction of a positive charge's step (falling)."""
-    before = window(time, pulse - 0.5e-6, pulse - 10e-9)
+    rest = baseline(time, voltage, pulse, "the CSA pulse")
     last = window(time, change - 20e-9, change - 1e-9)
-    if before.sum() < 10 or last.sum() < 2:
+    if last.sum() < 2:
         raise BenchError(f"no CSA level before the range change at {change*1e6:g} us")
-    return voltage[before].mean() - voltage[last].mean()
+    return rest - voltage[last].mean()
 
 
 def switch_law(rest, after):
@@ -192,11 +192,15 @@ def first_order_lag(frequency, response):
 
 # ---- noise
 
+def output_density(front, shaper2_gain, shaper2_own):
+    """Output noise density in V/sqrt(Hz): the density at the shaper2 input
+    through its gain, plus shaper2's own noise at its output."""
+    return np.sqrt(np.abs(shaper2_gain)**2*front**2 + shaper2_own**2)
+
+
 def output_variance(frequency, front, shaper2_gain, shaper2_own):
-    """Output noise power in V^2: the spectrum at the shaper2 input through its
-    gain, plus shaper2's own noise at its output. Densities are in V/sqrt(Hz)."""
-    density = np.abs(shaper2_gain)**2*front**2 + shaper2_own**2
-    return np.trapezoid(density, frequency)
+    """Output noise power in V^2 over the sweep."""
+    return np.trapezoid(output_density(front, shaper2_gain, shaper2_own)**2, frequency)
 
 
 def quadratic(points):
@@ -319,7 +323,7 @@ def block_parameters(folder, header, netlist, code):
     for name, (quiet, late, new_range) in CHANGES.items():
         points = []
         for change, pulse in (quiet, late):
-            charge = change_charge(time, current, change, change - 0.5e-6)
+            charge = change_charge(time, current, change)
             points.append((remaining(time, csa, change, pulse)*1e3,
                            charge/(signal*core[new_range]["gain"])*1e15))
         switch[name] = switch_law(*points)

@@ -97,7 +97,7 @@ def noise(run, noise_run, records, out, label, record_label):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3))
     for flag, name in ((1, "high"), (0, "low")):
         front = model.read_columns(run/f"noise_r{flag}_10p.txt", ["frequency", "onoise_spectrum"])
-        density = np.sqrt(np.abs(ac["bq_h"])**2*front["onoise_spectrum"]**2 + own["onoise_spectrum"]**2)
+        density = model.output_density(front["onoise_spectrum"], ac["bq_h"], own["onoise_spectrum"])
         axes[0].loglog(front["frequency"], density*1e9, label=f"{name} range")
     axes[0].set_xlabel("frequency (Hz)")
     axes[0].set_ylabel("output noise (nV/sqrt(Hz))")

@@ -77,7 +77,7 @@ class CoreCharge(unittest.TestCase):
         print("model bench: charge of a range change against the current before it")
         time = np.arange(0, 8e-6, STEP)
         current = np.where(time < 4.5e-6, 1e-10, 3e-10) + np.where((time >= 4.5e-6) & (time < 4.51e-6), 2e-6, 0)
-        charge = model.change_charge(time, current, 4.5e-6, 3.8e-6)
+        charge = model.change_charge(time, current, 4.5e-6)
         self.assertAlmostEqual(charge, 2e-6*10e-9 + 2e-10*150e-9, delta=0.01*2e-14)
 
 
