@@ -9,6 +9,9 @@ xs1 vdd vss ib1 pz s1_a s1_f tp0 tp1 tp2 shaper1
 xs1q vdd vss ib1q pzq s1q_a s1q_f tp0 tp1 tp2 shaper1
 xs2 vdd vss ib2 vcm s1_a s1q_a outp outp_f outn outn_f cmfb_a cmfb_f tp0 tp1 tp2 shaper2
 
+* quiet shaper1 held near unity gain in the shaping band
+xcqf s1q_f pzq sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * estimated wire loads between blocks
 cw_pz pz vss 30f
 cw_pzq pzq vss 30f
