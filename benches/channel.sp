@@ -92,6 +92,9 @@ foreach detector 5p 10p
     echo "tp_high = $&tp_high"
     echo "tp_low = $&tp_low"
     echo "error_pct = $&error_pct"
+  else
+    echo "tp_high_10pf = $&tp_high"
+    echo "tp_low_10pf = $&tp_low"
   end
   set first = 0
   destroy all
