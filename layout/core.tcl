@@ -332,7 +332,7 @@ proc input_pair {} {
     set replica {8 18 28 38 48 58 68}
     set pitch [expr {$l + 0.29}]
     set ring [expr {$w / 2.0 + 0.275 + 0.51}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
         w $w l $l nf $nf guard 1 viagb 100]
     set half [lindex [measure $cell] 0]
     set x [expr {$row(x) + $half}]

@@ -64,7 +64,7 @@ xb9 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 
 xb10 vgf pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 40 nA, unit resistance near 6 MOhm
 
 * CSA amplifier
-xm1 d1 in vss vss sky130_fd_pr__nfet_01v8 w=1260 l=0.4 nf=63 ad=183 as=183 pd=1297 ps=1297 $ gate area 504 um2 for 1/f noise
+xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=1260 l=0.4 nf=63 ad=183 as=183 pd=1297 ps=1297 $ lvt for its low flicker noise, 504 um2 of gate
 xm6 fold vbncf d1 vss sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=32 ad=93 as=93 pd=659 ps=659 $ input cascode, removes the Miller part of Cgd
 xm2 fold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=630 l=2 nf=50 ad=91.4 as=91.4 pd=659 ps=659 $ 2.0 mA at 0.5 V overdrive for low gm
 xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206 $ 0.2 mA folded branch
@@ -73,7 +73,7 @@ xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 nf=6 ad=34.8 as=34.8 pd=24
 xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, margin on the high range at 5 pF
 
 * replica, 1:10 of the CSA amplifier
-xr1 rd1 rep_f vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130
+xr1 rd1 rep_f vss vss sky130_fd_pr__nfet_01v8_lvt w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130
 xr6 rfold vbncf rd1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3
 xr2 rfold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=2 nf=5 ad=9.14 as=9.14 pd=65.9 ps=65.9
 xr3 rep_a vbpc rfold vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

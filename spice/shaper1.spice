@@ -26,7 +26,7 @@ XCC1 vss casc_nf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd
 XCC2 vdd casc_pf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input device and fold
-XMIN d1 in vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130 $ copy of the replica input, same current and drain level
+XMIN d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130 $ copy of the replica input, same current and drain level
 XMINC fold casc_nf d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3 $ copy of the replica's input cascode
 XMSOURCE fold bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22 ad=25.5 as=25.5 pd=188.8 ps=188.8 $ 200 uA, ratio trimmed to put in and pz within 1 mV
 XMCASCP out_a casc_pf fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 20 uA folded cascode
