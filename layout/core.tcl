@@ -521,7 +521,7 @@ proc draw {} {
         row_end
     }
 
-    puts "core: switches and nfet bias"
+    puts "core: switches, nfet bias and start aid"
     row_begin vss
     mos xb0 nfet_01v8 12 4 1 ibc ibc vss
     mos xb1 nfet_01v8 12 4 1 pd0 ibcf vss
@@ -536,6 +536,11 @@ proc draw {} {
     mos xs3 nfet_01v8 1 0.15 1 rep_f rangeb tmid
     mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
     mos xcq nfet_01v8 10 10 2 vss vgq vss
+    mos xct nfet_01v8 10 10 3 vss ptime vss
+    mos xi3n nfet_01v8 0.5 0.15 1 pon ptime vss
+    mos xsn nfet_01v8 1 0.15 1 ibc pon ibcf
+    mos xsp nfet_01v8 1 0.15 1 pd0 pon pd0f
+    mos xsc nfet_01v8 1 0.15 1 vbnc pon vbncf
     row_end
 
     puts "core: input devices and sinks"
@@ -571,6 +576,11 @@ proc draw {} {
     mos xi1p pfet_01v8 1 0.15 1 rangeb range vdd
     mos xi2p pfet_01v8 1 0.15 1 rangeh rangeb vdd
     mos xcc2 pfet_01v8 15 10 4 vdd vbpc vdd
+    mos xi3p pfet_01v8 1 0.15 1 pon ptime vdd
+    mos xt1 pfet_01v8 0.42 20 1 ptime pd1 ""
+    mos xt2 pfet_01v8 0.42 20 1 "" pd1 ""
+    mos xt3 pfet_01v8 0.42 20 1 "" pd1 ""
+    mos xt4 pfet_01v8 0.42 20 1 "" pd1 vdd
     row_end
 
     # Each filter sits on a rail of its output, in a well of its own.

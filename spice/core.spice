@@ -58,6 +58,20 @@ xfc2 fc1 vss fc2 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0
 xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, also holds xm6's gate against the fold swing
 
+* start aid
+* The timer charges from pd1 once the bias runs, and pon shorts the filters
+* until the timer trips the inverter. At rest pon is held at vss and the timer
+* node at vdd, so the aid draws no current and no switch gate follows vdd.
+xt1 ptime pd1 t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2 t1 pd1 t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 t2 pd1 t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4 t3 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 2 nA
+xct vss ptime vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 nf=3 ad=4.35 as=4.35 pd=31.9 ps=31.9 $ about 2.5 pF, outlasts a 1 ms supply ramp at ss_cold
+xi3 ptime pon vdd vss pavcsa_inv
+xsn ibc pon ibcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp pd0 pon pd0f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc vbnc pon vbncf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Mb current, two steps down from 20 uA
 xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xb9 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6

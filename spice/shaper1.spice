@@ -25,6 +25,22 @@ XCP1 vdd bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd
 XCC1 vss casc_nf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCC2 vdd casc_pf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* start aid, as in the core
+XMTIMER1 ptime bias_p t1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER2 t1 bias_p t2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER3 t2 bias_p t3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER4 t3 bias_p t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER5 t4 bias_p t5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER6 t5 bias_p t6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER7 t6 bias_p t7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTIMER8 t7 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 nA from the pmos diode
+XCTIMER vss ptime vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5 $ about 5 pF, outlasts a 1 ms supply ramp at ss_cold
+XINVPON ptime pon vdd vss pavcsa_inv
+XSN ib pon ibf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP bias_p pon bias_pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCN casc_n pon casc_nf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCP casc_p pon casc_pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * input device and fold
 XMIN d1 in vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130 $ copy of the replica input, same current and drain level
 XMINC fold casc_nf d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3 $ copy of the replica's input cascode
