@@ -73,6 +73,73 @@ Offset between the CSA and shaper1
   devices, which gives 11.2 mV. The rest is mostly the threshold mismatch of
   shaper1's input device.
 
+Slow start from power-up
+  The power-up testbench (the supply ramped from 0 V in 10 us and in 1 ms, then
+  40 fC on the low range at growing delays) gave ready times of 300 to 600 us at
+  four corners on the extracted core, and no figure at ss_cold, where no pulse
+  within 2 ms came within 1% of the last one. A schematic run at ss_cold with
+  pulses up to 5 ms read 93.4% (10 us ramp) and 94.0% (1 ms ramp) of the 5 ms
+  gain after 2 ms, and 97.1% and 97.3% after 3 ms. The bias filters whose nodes sit low set this, because
+  their lvt chains have little gate drive in the cold: after 3 ms at ss_cold,
+  shaper1's casc_pf stood at 0.357 V against 0.223 V and bias_pf at 0.500 V
+  against 0.461 V, and the core's ibcf needed 1.5 ms to settle.
+
+  Each block now has a start aid. A timer node charges from a bias mirror once
+  the bias runs, and until it trips an inverter, the inverter's output pon
+  closes an nfet across each slow filter. At rest pon is held at vss by the
+  inverter and the timer node sits at vdd, so the aid draws no current and no
+  switch gate follows vdd. An nfet passes these levels (0.2 to 1.0 V), while
+  vgq at 1.5 V could not be switched this way. Its chain has enough gate drive
+  to come within 30 mV of vgf by the time the aid releases.
+
+  The first timers tripped some 20 us after the bias started. That held for the
+  10 us ramp (200 us at ss_cold, schematic), but on the 1 ms ramp they released
+  the filters at 1.1 to 1.3 V of supply. The pfet-side filters, whose
+  capacitors go to vdd, then rose with the supply while their diodes had not
+  yet reached their final drop, and the gain read 26% of its 5 ms value 2 us
+  after 1.7 V and 94% after 2 ms. Released while the core was still settling,
+  casc_pf also took a 42 mV step that it kept for milliseconds. The timers now
+  run more than ten times slower. At ss_cold on the schematic they release at about
+  1.0 ms on the 1 ms ramp, when the supply has reached 1.6 to 1.7 V, and at
+  about 300 us on the 10 us ramp, after the core has settled.
+
+  The added devices are listed below.
+
+  =========  ===============================================  ==================================================
+  Block      Devices                                          Function
+  =========  ===============================================  ==================================================
+  core       xt1 to xt4 (pfet_01v8, W=0.42, L=20, gate pd1)   timer current, about 2 nA
+  core       xct (nfet_01v8, W=30, L=10)                      timer capacitor, about 2.5 pF
+  core       xi3 (pavcsa_inv)                                 drives pon
+  core       xsn, xsp, xsc (nfet_01v8, W=1, L=0.15)           short ibc to ibcf, pd0 to pd0f, vbnc to vbncf
+  shaper1    XMTIMER1 to XMTIMER8 (pfet_01v8, W=0.42, L=20)   timer current from bias_p, about 3 nA
+  shaper1    XCTIMER (nfet_01v8, W=60, L=10)                  timer capacitor, about 5 pF
+  shaper1    XINVPON (pavcsa_inv)                             drives pon
+  shaper1    XSN, XSP, XSCN, XSCP (nfet_01v8, W=1, L=0.15)    short ib, bias_p, casc_n and casc_p to their
+                                                              filtered nodes
+  =========  ===============================================  ==================================================
+
+  While pon is asserted the gain reads up to 1.7% above its settled value, so
+  the ready time is set by the hold and not by the settling after it. The
+  ready times are given below (extracted core, signoff sim of the powerup
+  testbench at the five corners).
+
+  =========  ==============  ==============  ===================
+  Corner     10 us ramp      1 ms ramp       ready_us
+  =========  ==============  ==============  ===================
+  tt         400 us          2 us            400 us
+  ss_cold    300 us          2 us            300 us
+  ss_hot     500 us          75 us           500 us
+  ff_cold    300 us          2 us            300 us
+  ff_hot     300 us          2 us            300 us
+  =========  ==============  ==============  ===================
+
+  The ready time is read on the testbench's pulse grid (200, 300, 400 and
+  500 us after 1.7 V), so it is the first pulse after the last miss. With the
+  aid in place the same extracted runs give enc_low 579.7 e at ss_hot (579.1 e
+  before) and 6.31 mW at tt, and every binding row of the channel, noise, loops
+  and startup testbenches is met at the five corners.
+
 Shaper1
 -------
 
@@ -237,6 +304,13 @@ Error lines that were figures
 
 Testbenches
 -----------
+
+Drifting baseline read as pulses
+  The ready-time script first accepted any positive settled amplitude. Its test
+  case with a drifting baseline and no pulses read a ready time of 15 us, because
+  the drift after each pulse time gives tiny amplitudes of nearly equal size. The
+  script now refuses a settled pulse under rd_floor, which the power-up
+  testbench sets to 0.4 V, half the nominal 0.8 V.
 
 Operating point taken from a transient
   When Newton, gmin and source stepping all fail, ngspice runs a transient and
