@@ -568,9 +568,19 @@ proc draw {} {
     mos xb6 pfet_01v8_lvt 1 1 1 vbpc vbpc vdd
     mos xb9 pfet_01v8 2 1 1 pd1 pd1 vdd
     mos xb10 pfet_01v8 0.5 5 1 vgf pd1 vdd
-    mos xi1p pfet_01v8 1 0.15 1 rangeb range vdd
-    mos xi2p pfet_01v8 1 0.15 1 rangeh rangeb vdd
     mos xcc2 pfet_01v8 15 10 4 vdd vbpc vdd
+    mos xcc4 pfet_01v8_lvt 14 10 6 vdd pd0f vdd
+    row_end
+
+    puts "core: range rail"
+    row_begin vss
+    res xrr1 0.35 50 vdd rr1
+    res xrr2 0.35 50 rr1 vddr
+    mos xcrr nfet_01v8 15 10 4 vss vddr vss
+    row_end
+    row_begin vddr
+    mos xi1p pfet_01v8 1 0.15 1 rangeb range vddr
+    mos xi2p pfet_01v8 1 0.15 1 rangeh rangeb vddr
     row_end
 
     # Each filter sits on a rail of its output, in a well of its own.

@@ -18,8 +18,13 @@ xm3 n2 g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 
 .subckt core vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range
 
 * range buffers
-xi1 range rangeb vdd vss pavcsa_inv
-xi2 rangeb rangeh vdd vss pavcsa_inv
+* Run them from a filtered rail. The pin is static, and rangeh, rangeb and the
+* T-switch's middle node would otherwise carry supply noise into the input.
+xi1 range rangeb vddr vss pavcsa_inv
+xi2 rangeb rangeh vddr vss pavcsa_inv
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 100 kOhm with xrr2
+xrr2 rr1 vddr vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcrr vss vddr vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, corner near 300 kHz
 
 * bias from the reference
 xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA diode, L of the fold sink
@@ -53,6 +58,11 @@ xfp3 fp2 vss fp3 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.
 xfp4 fp3 vss fp4 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfp5 fp4 vss fp5 pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfp6 fp5 vss pd0f pd0f sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ with the gates of xm2 and xr2, corner near 1.5 kHz
+
+* Tie pd0f to vdd above the filter corner, so that the fold sources keep their
+* gate-source voltage when the supply moves. The filter's well and wiring load
+* pd0f towards vss.
+xcc4 vdd pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=10 nf=6 ad=12.2 as=12.2 pd=86.5 ps=86.5 $ about 7 pF, lvt for full inversion at 0.9 V
 xfc1 vbnc vss fc1 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfc2 fc1 vss fc2 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
