@@ -63,6 +63,59 @@ Pole-zero residue under mismatch
   change (1.1% after 2 us), so those units keep their gates on vgf and are
   switched with their Cf units by the T-switch.
 
+Supply noise into the input
+  Every testbench fed the channel from an ideal supply, until the supply testbench
+  put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd. With the extracted
+  core at tt it gave 162.9 e on the low range and 102.1 e on the high range, with
+  2.05 and 0.32 V/V from vdd to the output at 4 MHz. The limit is 150 e. Blocks fed
+  from their own supply source showed that the core carries it all (163 e), with
+  5 e from each shaper1 instance, 0.2 e from the reference and nothing from
+  shaper2. Inside the core, nodes were held by an ideal 1 F capacitor, to vdd for a
+  PMOS gate and to vss for the rest, in a copy of the extracted netlist. The paths,
+  largest first:
+
+  1. The fold sources' gate pd0f is filtered towards vss through the chain's
+     well and wiring, and it followed vdd by only 96.7% at 4 MHz. The 3.3% left
+     on the gate-source voltage of xm2 changes the fold current, so the input
+     device moves v(in) by 7.2 mV/V to carry it, and the detector's charge follows.
+     Holding pd0f on vdd cut the low range from 163 to 116 e.
+  2. The fold node follows vdd, because vbpc is held to vdd. The source of the
+     short input cascode xm6 (d1) follows the fold by 8%, and d1 couples to the
+     input through the Cgd of xm1. With pd0f and the range lines held, 115 e and
+     121 e remained, with v(in) at -1.2 mV/V and the opposite sign to path 1.
+  3. The range inverters drove rangeh and rangeb, and through them the T-switch,
+     straight from vdd. On the high range this path cancelled part of path 1, so
+     the high range read 97 e with it and 162 e with the range lines held.
+  4. The supplies of the two shaper1 instances give about 20 e each on the high
+     range, and these largely cancel in the differential output.
+
+  Paths 1 and 2 have opposite signs, so pd0f on an ideal vdd is not the best
+  point. With the range lines held, an ideal capacitor from pd0f to vdd gave
+  62 e (5 pF), 25 e (10 pF) and 37 e (20 pF) on the low range. The range
+  inverters (xi1, xi2) now run from a local rail vddr, fed through two
+  res_high_po of 50 kOhm (xrr1, xrr2) and held by a 5 pF nfet capacitor (xcrr), a
+  corner near 300 kHz. Their pfets sit in a well of their own on vddr. The rail
+  draws no current at rest. A pfet_01v8_lvt capacitor of about 7 pF (xcc4) ties
+  pd0f to vdd. Shaper1's bias_pf and casc_pf and the reference's PMOS gates
+  already follow vdd through a capacitor or a diode, so they are unchanged.
+
+  ==========================================  ==============  ==============
+  Step, tt                                    Low range       High range
+  ==========================================  ==============  ==============
+  Drawn core as it was                        162.9 e         102.1 e
+  Range rail alone (ideal R, C)               164.7 e         166.6 e
+  pd0f, ideal 5 pF to vdd alone               62.5 e          24.5 e
+  Range rail and pd0f, ideal 7 pF             43.5 e          41.0 e
+  Drawn, xrr1, xrr2, xcrr and xcc4            58.5 e          56.5 e
+  ==========================================  ==============  ==============
+
+  The first and the last rows come from ``signoff sim`` of the supply testbench
+  with the core extracted, the others from the diagnostic copy of the same
+  extracted netlist. Over the five corners the drawn core gives 22.9 to 91.7 e on
+  the low range and 20.2 to 92.3 e on the high range, worst at ss_cold, where the
+  transfer at 4 MHz is 1.12 and 0.28 V/V. What is left is mostly path 2, which a
+  longer xm6 would reduce at some cost in the CSA's phase margin.
+
 Offset between the CSA and shaper1
   A systematic 3.2 mV between the CSA input and shaper1's input gave a 7.7%
   small-signal error of the pole-zero ratio in weak inversion. Shaper1 is now
