@@ -103,15 +103,15 @@ Supply noise into the input
   Step, tt                                    Low range       High range
   ==========================================  ==============  ==============
   Drawn core as it was                        162.9 e         102.1 e
-  Range rail alone (ideal R, C)               164.7 e         166.6 e
+  Drawn, range rail alone                     167.5 e         169.2 e
   pd0f, ideal 5 pF to vdd alone               62.5 e          24.5 e
   Range rail and pd0f, ideal 7 pF             43.5 e          41.0 e
   Drawn, xrr1, xrr2, xcrr and xcc4            58.5 e          56.5 e
   ==========================================  ==============  ==============
 
-  The first and the last rows come from ``signoff sim`` of the supply testbench
-  with the core extracted, the others from the diagnostic copy of the same
-  extracted netlist. Over the five corners the drawn core gives 22.9 to 91.7 e on
+  The drawn rows come from ``signoff sim`` of the supply testbench with the core
+  extracted, the others from the diagnostic copy of the same extracted netlist
+  with ideal capacitors. Over the five corners the drawn core gives 22.9 to 91.7 e on
   the low range and 20.2 to 92.3 e on the high range, worst at ss_cold, where the
   transfer at 4 MHz is 1.12 and 0.28 V/V. What is left is mostly path 2, which a
   longer xm6 would reduce at some cost in the CSA's phase margin.
