@@ -523,12 +523,12 @@ proc draw {} {
 
     puts "core: switches and nfet bias"
     row_begin vss
-    mos xb0 nfet_01v8 12 4 1 ibc ibc vss
-    mos xb1 nfet_01v8 12 4 1 pd0 ibcf vss
-    mos xb7 nfet_01v8 12 4 1 vbpc ibcf vss
-    mos xb11 nfet_01v8 12 4 1 pd2 ibcf vss
-    mos xb3 nfet_01v8 1.2 1.6 1 vbnc vbnc vss
-    mos xb8 nfet_01v8 0.5 10 1 pd1 ibcf vss
+    mos xb0 nfet_01v8 12 4 2 ibc ibc vss
+    mos xb1 nfet_01v8 12 4 2 pd0 ibcf vss
+    mos xb7 nfet_01v8 12 4 2 vbpc ibcf vss
+    mos xb11 nfet_01v8 12 4 2 pd2 ibcf vss
+    mos xb3 nfet_01v8 1.85 1.6 1 vbnc vbnc vss
+    mos xb8 nfet_01v8 1 10 1 pd1 ibcf vss
     mos xi1n nfet_01v8 0.5 0.15 1 rangeb range vss
     mos xi2n nfet_01v8 0.5 0.15 1 rangeh rangeb vss
     mos xs1 nfet_01v8 6 0.15 1 in rangeh tmid
@@ -540,13 +540,13 @@ proc draw {} {
 
     puts "core: input devices and sinks"
     row_begin vss
-    mos xm5 nfet_01v8 20 4 6 nx ibcf vss
+    mos xm5 nfet_01v8 20 4 12 nx ibcf vss
     mos xm4 nfet_01v8 20 0.5 3 nx vbnc csa_a
     mos xm6 nfet_01v8 20 0.15 32 fold vbncf d1
     input_pair
     mos xr6 nfet_01v8 8 0.15 8 rfold vbncf rd1
     mos xr4 nfet_01v8 6 0.5 1 rnx vbnc rep_a
-    mos xr5 nfet_01v8 12 4 1 rnx ibcf vss
+    mos xr5 nfet_01v8 12 4 2 rnx ibcf vss
     mim xcr 22 22 rep_a vss
     mim xcc3 22 22 csa_a vss
     mim xcf5 4.9 4.9 cfh csa_f

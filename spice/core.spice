@@ -22,15 +22,15 @@ xi1 range rangeb vdd vss pavcsa_inv
 xi2 rangeb rangeh vdd vss pavcsa_inv
 
 * bias from the reference
-xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA diode, L of the fold sink
-xb1 pd0 ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA into the source master
+xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 20 uA diode, L of the fold sink
+xb1 pd0 ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 20 uA into the source master
 xb2 pd0 pd0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source master, 0.5 V overdrive like xm2
 xb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt like xm3, so the fold level tracks over corners
-xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xb12 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, xb4 keeps 0.5 V at ff_hot
 xb4 vbnc pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.6 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ nfet cascode gate
+xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=1.6 nf=1 ad=0.54 as=0.54 pd=4.28 ps=4.28 $ nfet cascode gate, wide to leave xm4 room at ff_hot
 
 * quiet pfet cascode gate
 * Hold vbpc with a capacitor and no series element. A filtered gate would let
@@ -59,7 +59,7 @@ xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as
 xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, also holds xm6's gate against the fold swing
 
 * Mb current, two steps down from 20 uA
-xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb9 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xb10 vgf pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 40 nA, unit resistance near 6 MOhm
 
@@ -69,7 +69,7 @@ xm6 fold vbncf d1 vss sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=32 ad=93 as=93 pd=
 xm2 fold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=630 l=2 nf=50 ad=91.4 as=91.4 pd=659 ps=659 $ 2.0 mA at 0.5 V overdrive for low gm
 xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206 $ 0.2 mA folded branch
 xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=120 l=4 nf=6 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ fold sink, long for low 1/f noise
+xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12 ad=69.6 as=69.6 pd=487 ps=487 $ fold sink, long for low 1/f noise, wide for a low vdsat
 xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, margin on the high range at 5 pF
 
 * replica, 1:10 of the CSA amplifier
@@ -78,7 +78,7 @@ xr6 rfold vbncf rd1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 p
 xr2 rfold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=2 nf=5 ad=9.14 as=9.14 pd=65.9 ps=65.9
 xr3 rep_a vbpc rfold vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr4 rep_a vbnc rnx vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr5 rnx ibcf vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr5 rnx ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xcr rep_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, the replica's larger feedback factor
 
 * Mb, four units matched to Mf, sets vgf

@@ -5,11 +5,11 @@
 * bias from ib
 XMBIAS ib ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for 10 uA, large for matching
 XMBIASP bias_p ibf vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ 1:4, 40 uA into the pmos diode
-XMDIODEP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ pmos diode, ratio 5.5:1 to the fold source
+XMDIODEP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3 $ pmos diode, ratio 3:1 to the fold source
 XMBIASPC casc_p ibf vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA for the pmos cascode gate
 XMDIODEPC casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode puts the cascode gate low enough to keep the fold source saturated
 XMBIASNC casc_n bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA for the nmos cascode gate
-XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.24 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of the core's xb3, so the input cascodes match
+XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.45 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of the core's xb3, so the input cascodes match
 
 * bias filters
 * Lvt pfet chains with the gate on vss and the bulk on the filtered node, as in the core.
@@ -26,9 +26,9 @@ XCC1 vss casc_nf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd
 XCC2 vdd casc_pf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input device and fold
-XMIN d1 in vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130 $ copy of the replica input, same current and drain level
-XMINC fold casc_nf d1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3 $ copy of the replica's input cascode
-XMSOURCE fold bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22 ad=25.5 as=25.5 pd=188.8 ps=188.8 $ 200 uA, ratio trimmed to put in and pz within 1 mV
+XMIN d1 in vss vss sky130_fd_pr__nfet_01v8 w=63 l=0.4 nf=7 ad=18.5 as=18.5 pd=65 ps=65 $ half the replica input at its current density, so in and pz sit alike
+XMINC fold casc_nf d1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.65 as=4.65 pd=33.15 ps=33.15 $ half the replica's input cascode
+XMSOURCE fold bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=95.2 l=1 nf=12 ad=13.8 as=13.8 pd=103 ps=103 $ 115 uA, ratio trimmed to put in and pz within 1 mV
 XMCASCP out_a casc_pf fold vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 20 uA folded cascode
 
 * output sink
