@@ -527,7 +527,7 @@ proc draw {} {
     mos xb1 nfet_01v8 12 4 2 pd0 ibcf vss
     mos xb7 nfet_01v8 12 4 2 vbpc ibcf vss
     mos xb11 nfet_01v8 12 4 2 pd2 ibcf vss
-    mos xb3 nfet_01v8 1.85 1.6 1 vbnc vbnc vss
+    mos xb3 nfet_01v8 1.5 1.6 1 vbnc vbnc vss
     mos xb8 nfet_01v8 1 10 1 pd1 ibcf vss
     mos xi1n nfet_01v8 0.5 0.15 1 rangeb range vss
     mos xi2n nfet_01v8 0.5 0.15 1 rangeh rangeb vss

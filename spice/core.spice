@@ -30,7 +30,7 @@ xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=4
 xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 xb12 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, xb4 keeps 0.5 V at ff_hot
 xb4 vbnc pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=1.6 nf=1 ad=0.54 as=0.54 pd=4.28 ps=4.28 $ nfet cascode gate, wide to leave xm4 room at ff_hot
+xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ nfet cascode gate, wide to leave xm4 room at ff_hot
 
 * quiet pfet cascode gate
 * Hold vbpc with a capacitor and no series element. A filtered gate would let
