@@ -73,6 +73,20 @@ Offset between the CSA and shaper1
   devices, which gives 11.2 mV. The rest is mostly the threshold mismatch of
   shaper1's input device.
 
+Output cascode at its edge at ff_hot
+  At ff_hot and 165 fC the CSA output fell from 0.641 to 0.500 V while nx sat
+  at 0.335 V, which left the output cascode xm4 0.166 V against a vdsat of
+  0.144 V (schematic, a scratch channel deck at code 6). The fold sink xm5 could not give up
+  room, because it needed 0.267 V. Every device on ibcf (xb0, xb1, xb7, xb11,
+  xb8, xr5 and xm5) is now twice as wide at the same current, which lowers
+  xm5's vdsat to 0.197 V, and the cascode diode xb3 is wider (W=1.5 instead of
+  1.2), which lowers vbnc and nx by 55 mV. Shaper1's XMDIODENC was shortened to
+  keep xb3's current density. At the 165 fC peak xm4 now has 0.217 V against
+  0.142 V. The gain at 165 fC reads 0.5% under that at 82.5 fC before and after,
+  so the cascode was not the cause of that compression. A still wider xb3 (W=1.65
+  or 1.85) turned the loops testbench's pm_csa negative at tt and ff_cold (see
+  Testbenches), so it was not kept.
+
 Shaper1
 -------
 
@@ -92,6 +106,25 @@ Peak changes with the trim code
   gain moves by about +7% at code 0 and -10% at code 7. This is intended, because
   the code follows the MIM and poly spread, which moves Cpz and C1 together, but a
   production trim must be read with this in mind.
+
+Input path at half current
+  The typical power had to come down from 6.31 to under 6.0 mW without
+  touching the CSA's input device. Shaper1's input device, its cascode and its
+  source now carry half their current (95 uA in XMIN, W=63), at the replica
+  input's current density, so pz still sits within 1.1 mV of in at every corner
+  (schematic operating point). This saves 0.19 mA in the two instances. Halving
+  the folded output branch as well doubled the compression at full scale (the
+  gain at 165 fC read 0.94% under that at 82.5 fC at ff_hot, against 0.47%),
+  because 10 uA could not carry the load current of shaper2's input networks.
+  The output branch keeps its 20 uA. The slower loop moves the trim to code 2 at
+  tt and the low-range peaking time at ss_hot to 78.8 ns, and the ENC at tt
+  rises from 536 to 558 e on the low range and from 1080 to 1142 e on the high
+  range (noise testbench, extracted core). It also costs the CSA loop about 8
+  degrees at ss_hot, where pm_csa reads 57.2 degrees (extracted core) against
+  64.1 before. The loops testbench at ss_hot gave 57.9 degrees on the schematic
+  with the earlier core and the new shaper1 and reference, so the core's own
+  changes are not the cause. The CSA output drives Cpz into shaper1's input,
+  which holds pz less firmly with half the gm.
 
 Shaper2
 -------
@@ -158,6 +191,35 @@ Start-up circuit never released
 
 Long devices without a model bin
   nfet_01v8 at L=40 has no model bin. Long devices are stacks of shorter ones.
+
+Power spread under mismatch
+  The 20 mismatch samples of the channel at tt drew 6.38 mW on average with a
+  sigma of 0.245 mW, and 8 of them more than 6.5 mW (extracted core), while the
+  nominal point drew 6.31 mW. An operating point of the channel printing each
+  block's supply current was run with mismatch in one group of devices at a
+  time. The others were given mult=1e12, which in the kit's models scales only
+  the mismatch term. The shares of the power's variance (schematic, tt, 20
+  samples) were:
+
+  =========================================  ========
+  Devices with mismatch                      Share
+  =========================================  ========
+  reference, all                             84%
+  reference NMOS pair (xndiode, xnbeta)      24%
+  reference PMOS mirror (xpleft, xpright)    26%
+  reference resistor xrbeta                  3%
+  reference output mirrors                   3%
+  core bias (the source master xb2)          3%
+  CSA, replica, shaper1 and shaper2          under 1%
+  =========================================  ========
+
+  Every bias current follows the reference, and 1 mV between its NMOS pair
+  moved the channel's power by 2.2%. The pair, the PMOS mirror, the cascode sink
+  and every mirror output are now four times as long and as wide (L=8) at the
+  same W/L, and xrbeta is 2.85 um wide, with its length set again for 10 uA at
+  tt. The sigma fell from 0.264 to 0.092 mW and the worst sample from 6.77 to
+  6.14 mW (same bench, with shaper1's lower current). The resistor and xb2 now
+  lead what is left.
 
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
@@ -265,3 +327,14 @@ Noise input refused
   an AC magnitude with alter, which leaves the output noise unchanged. The source
   keeps no AC magnitude in the shared stimulus, because the loops bench must not
   inject at the input.
+
+Loop phase read on the wrong branch
+  With the core's xb3 at W=1.65 or 1.85 the loops testbench read pm_csa as -73
+  to -97 degrees at tt and ff_cold, while the channel's transient settled as
+  before. The loop gain's phase on the high range at 5 pF, printed at 1 Hz,
+  1 kHz, 1 MHz and 100 MHz, matched that at W=1.5 within 1 degree at 1 MHz and
+  100 MHz, but 360 degrees higher, and differed at 1 kHz. The continuous phase
+  takes a step of more than 180 degrees between two points of the sweep below
+  1 MHz and lands on the other branch. The cause of that step is not known. The
+  testbench was left as it is, and xb3 stays at W=1.5, where the five corners
+  read 57.2 degrees or more (extracted core).
