@@ -68,6 +68,11 @@ xfc2 fc1 vss fc2 vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0
 xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, also holds xm6's gate against the fold swing
 
+* Hold ibcf with its own capacitor to vss. Its gates alone left the fold sink's
+* Cgd to close a loop through ibcf and pd0f, which put a pole pair near 850 Hz
+* in the CSA's loop gain at ff_cold.
+xcn1 vss ibcf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF
+
 * start aid
 * The timer charges from pd1 once the bias runs, and pon shorts the filters
 * until the timer trips the inverter. At rest pon is held at vss and the timer
