@@ -554,7 +554,7 @@ proc draw {} {
     mos xr4 nfet_01v8 6 0.5 1 rnx vbnc rep_a
     mos xr5 nfet_01v8 12 4 2 rnx ibcf vss
     mim xcr 22 22 rep_a vss
-    mim xcc3 22 22 csa_a vss
+    mim xcc3 27 27 csa_a vss
     mim xcf5 4.9 4.9 cfh csa_f
     row_end
 

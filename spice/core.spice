@@ -99,7 +99,7 @@ xm2 fold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=630 l=2 nf=50 ad=91.4 as=91.
 xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206 $ 0.2 mA folded branch
 xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12 ad=69.6 as=69.6 pd=487 ps=487 $ fold sink, long for low 1/f noise, wide for a low vdsat
-xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, margin on the high range at 5 pF
+xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, margin on the high range at 5 pF with shaper1 at half current
 
 * replica, 1:10 of the CSA amplifier
 xr1 rd1 rep_f vss vss sky130_fd_pr__nfet_01v8_lvt w=126 l=0.4 nf=7 ad=37 as=37 pd=130 ps=130
