@@ -523,19 +523,19 @@ proc draw {} {
 
     puts "core: switches, nfet bias and start aid"
     row_begin vss
-    mos xb0 nfet_01v8 12 4 2 ibc ibc vss
-    mos xb1 nfet_01v8 12 4 2 pd0 ibcf vss
-    mos xb7 nfet_01v8 12 4 2 vbpc ibcf vss
-    mos xb11 nfet_01v8 12 4 2 pd2 ibcf vss
-    mos xb3 nfet_01v8 1.5 1.6 1 vbnc vbnc vss
-    mos xb8 nfet_01v8 1 10 1 pd1 ibcf vss
+    mos xb0 nfet_01v8 12 4 4 ibc ibc vss
+    mos xb1 nfet_01v8 12 4 4 pd0 ibcf vss
+    mos xb7 nfet_01v8 12 4 4 vbpc ibcf vss
+    mos xb11 nfet_01v8 12 4 4 pd2 ibcf vss
+    mos xb3 nfet_01v8 3 1.6 1 vbnc vbnc vss
+    mos xb8 nfet_01v8 2 10 1 pd1 ibcf vss
     mos xi1n nfet_01v8 0.5 0.15 1 rangeb range vss
     mos xi2n nfet_01v8 0.5 0.15 1 rangeh rangeb vss
     mos xs1 nfet_01v8 6 0.15 1 in rangeh tmid
     mos xs2 nfet_01v8 6 0.15 1 cfh rangeh tmid
     mos xs3 nfet_01v8 1 0.15 1 rep_f rangeb tmid
     mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
-    mos xcn1 nfet_01v8 15 10 4 vss ibcf vss
+    mos xcn1 nfet_01v8 15 10 20 vss ibcf vss
     mos xcq nfet_01v8 10 10 2 vss vgq vss
     mos xct nfet_01v8 10 10 3 vss ptime vss
     mos xi3n nfet_01v8 0.5 0.15 1 pon ptime vss
@@ -546,13 +546,13 @@ proc draw {} {
 
     puts "core: input devices and sinks"
     row_begin vss
-    mos xm5 nfet_01v8 20 4 12 nx ibcf vss
-    mos xm4 nfet_01v8 20 0.5 3 nx vbnc csa_a
+    mos xm5 nfet_01v8 20 4 24 nx ibcf vss
+    mos xm4 nfet_01v8 20 0.5 9 nx vbnc csa_a
     mos xm6 nfet_01v8 20 0.15 32 fold vbncf d1
     input_pair
     mos xr6 nfet_01v8 8 0.15 8 rfold vbncf rd1
-    mos xr4 nfet_01v8 6 0.5 1 rnx vbnc rep_a
-    mos xr5 nfet_01v8 12 4 2 rnx ibcf vss
+    mos xr4 nfet_01v8 9 0.5 2 rnx vbnc rep_a
+    mos xr5 nfet_01v8 12 4 4 rnx ibcf vss
     mim xcr 22 22 rep_a vss
     mim xcc3 27 27 csa_a vss
     mim xcf5 4.9 4.9 cfh csa_f

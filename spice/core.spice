@@ -27,15 +27,15 @@ xrr2 rr1 vddr vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcrr vss vddr vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, corner near 300 kHz
 
 * bias from the reference
-xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 20 uA diode, L of the fold sink
-xb1 pd0 ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 20 uA into the source master
+xb0 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 20 uA diode, L of the fold sink
+xb1 pd0 ibcf vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 20 uA into the source master
 xb2 pd0 pd0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source master, 0.5 V overdrive like xm2
 xb6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt like xm3, so the fold level tracks over corners
-xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xb7 vbpc ibcf vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+xb11 pd2 ibcf vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
 xb12 pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, xb4 keeps 0.5 V at ff_hot
 xb4 vbnc pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ nfet cascode gate, wide to leave xm4 room at ff_hot
+xb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.6 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nfet cascode gate, wide to leave xm4 room at ff_hot
 
 * quiet pfet cascode gate
 * Hold vbpc with a capacitor and no series element. A filtered gate would let
@@ -69,9 +69,9 @@ xfc3 fc2 vss vbncf vbncf sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as
 xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF, also holds xm6's gate against the fold swing
 
 * Hold ibcf with its own capacitor to vss. Its gates alone left the fold sink's
-* Cgd to close a loop through ibcf and pd0f, which put a pole pair near 850 Hz
-* in the CSA's loop gain at ff_cold.
-xcn1 vss ibcf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=62.3 ps=62.3 $ about 5 pF
+* Cgd to close a loop through ibcf and pd0f, which put a right-half-plane pole
+* pair near 850 Hz in the CSA's loop gain and turned its phase by 360 degrees.
+xcn1 vss ibcf vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=20 ad=43.5 as=43.5 pd=311 ps=311 $ about 25 pF, against the fold sink family's Cgd
 
 * start aid
 * The timer charges from pd1 once the bias runs, and pon shorts the filters
@@ -88,7 +88,7 @@ xsp pd0 pon pd0f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xsc vbnc pon vbncf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mb current, two steps down from 20 uA
-xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb8 pd1 ibcf vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb9 pd1 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xb10 vgf pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 nf=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 40 nA, unit resistance near 6 MOhm
 
@@ -97,8 +97,8 @@ xm1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=1260 l=0.4 nf=63 ad=183 as=183 p
 xm6 fold vbncf d1 vss sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=32 ad=93 as=93 pd=659 ps=659 $ input cascode, removes the Miller part of Cgd
 xm2 fold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=630 l=2 nf=50 ad=91.4 as=91.4 pd=659 ps=659 $ 2.0 mA at 0.5 V overdrive for low gm
 xm3 csa_a vbpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206 $ 0.2 mA folded branch
-xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
-xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=12 ad=69.6 as=69.6 pd=487 ps=487 $ fold sink, long for low 1/f noise, wide for a low vdsat
+xm4 csa_a vbnc nx vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=9 ad=26.1 as=26.1 pd=185 ps=185
+xm5 nx ibcf vss vss sky130_fd_pr__nfet_01v8 w=480 l=4 nf=24 ad=139.2 as=139.2 pd=974 ps=974 $ fold sink, long for low 1/f noise, wide for a low vdsat
 xcc3 csa_a vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, margin on the high range at 5 pF with shaper1 at half current
 
 * replica, 1:10 of the CSA amplifier
@@ -106,8 +106,8 @@ xr1 rd1 rep_f vss vss sky130_fd_pr__nfet_01v8_lvt w=126 l=0.4 nf=7 ad=37 as=37 p
 xr6 rfold vbncf rd1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.3 as=9.3 pd=66.3 ps=66.3
 xr2 rfold pd0f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=2 nf=5 ad=9.14 as=9.14 pd=65.9 ps=65.9
 xr3 rep_a vbpc rfold vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr4 rep_a vbnc rnx vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr5 rnx ibcf vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xr4 rep_a vbnc rnx vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=2.61 pd=20.6 ps=20.6
+xr5 rnx ibcf vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
 xcr rep_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, the replica's larger feedback factor
 
 * Mb, four units matched to Mf, sets vgf

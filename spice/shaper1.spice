@@ -9,7 +9,7 @@ XMDIODEP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=
 XMBIASPC casc_p ibf vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA for the pmos cascode gate
 XMDIODEPC casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode puts the cascode gate low enough to keep the fold source saturated
 XMBIASNC casc_n bias_pf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA for the nmos cascode gate
-XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.79 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of the core's xb3, so the input cascodes match
+XMDIODENC casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ density of the core's xb3, so the input cascodes match
 
 * bias filters
 * Lvt pfet chains with the gate on vss and the bulk on the filtered node, as in the core.
