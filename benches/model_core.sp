@@ -50,6 +50,9 @@ cw_pzq pzq 0 30f
 cw_s1 s1 0 40f
 cw_s1q s1q 0 40f
 
+* the channel's capacitor across the quiet shaper1
+xcqf s1q pzqs sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 .control
 source benches/code.ngc
 optran 1 1 1 0 10u 0
