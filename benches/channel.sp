@@ -66,6 +66,12 @@ foreach detector 5p 10p
   let settle_down = 100*vecmax(abs(wave - base_high)*(time ge 6.5u)*(time le 6.99u))/0.825
   let settle_up = 100*vecmax(abs(wave - base_low)*(time ge 11.5u)*(time le 12u))/0.825
 
+  * largest excursion in the 2 us after each change, with its sign
+  let change = (wave - base_high)*(time ge 4.5u)*(time le 6.5u)
+  let change_down_mv = 1000*(vecmax(change)*(vecmax(change) ge -vecmin(change)) + vecmin(change)*(vecmax(change) lt -vecmin(change)))
+  let change = (wave - base_low)*(time ge 9.5u)*(time le 11.5u)
+  let change_up_mv = 1000*(vecmax(change)*(vecmax(change) ge -vecmin(change)) + vecmin(change)*(vecmax(change) lt -vecmin(change)))
+
   let gain_high = amp_high*1000/165
   let gain_low = amp_low*1000/40
   let gain_ratio = gain_low/gain_high
@@ -78,6 +84,8 @@ foreach detector 5p 10p
   echo "tail_low = $&tail_low"
   echo "settle_down_pct = $&settle_down"
   echo "settle_up_pct = $&settle_up"
+  echo "change_down_mv = $&change_down_mv"
+  echo "change_up_mv = $&change_up_mv"
   if $first eq 1
     let offset_mv = offset_v*1000
     let power_mw = -supply_a*supply_v*1000
