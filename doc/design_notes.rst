@@ -196,16 +196,140 @@ Slow start from power-up
 Output cascode at its edge at ff_hot
   At ff_hot and 165 fC the CSA output fell from 0.641 to 0.500 V while nx sat
   at 0.335 V, which left the output cascode xm4 0.166 V against a vdsat of
-  0.144 V (schematic, a scratch channel deck at code 6). The fold sink xm5 could not give up
-  room, because it needed 0.267 V. Every device on ibcf (xb0, xb1, xb7, xb11,
-  xb8, xr5 and xm5) is now twice as wide at the same current, which lowers
-  xm5's vdsat to 0.197 V, and the cascode diode xb3 is wider (W=1.5 instead of
-  1.2), which lowers vbnc and nx by 55 mV. Shaper1's XMDIODENC was shortened to
-  keep xb3's current density. At the 165 fC peak xm4 now has 0.217 V against
-  0.142 V. The gain at 165 fC reads 0.5% under that at 82.5 fC before and after,
-  so the cascode was not the cause of that compression. A still wider xb3 (W=1.65
-  or 1.85) turned the loops testbench's pm_csa negative at tt and ff_cold (see
-  Testbenches), so it was not kept.
+  0.144 V (schematic, a scratch channel deck at code 6). The fold sink xm5 could
+  not give up room, because it needed 0.267 V. Every device on ibcf (xb0, xb1,
+  xb7, xb11, xb8, xr5 and xm5) was made twice as wide at the same current and
+  xb3 wider (W=1.5), which gave xm4 0.217 V against 0.142 V.
+
+  The lvt input device then lowered the input level, and so the CSA output,
+  by about 0.1 V, which put xm4 back in triode at the peak (0.123 V against
+  0.142 V) and the extracted gain ratio at 3.860 at ff_hot. The ibcf family is
+  now four times its first width (xm5 W=480, vdsat 0.147 V at ff_hot), xm4 is
+  three times as wide (W=180, vdsat 0.094 V), xb3 is W=3.0 and the replica's
+  xr4 and shaper1's XMDIODENC follow their densities. At the 165 fC peak at
+  ff_hot xm4 now has 0.191 V against 0.094 V, about 0.1 V more room than the
+  first drawing had, and xm5 keeps 0.05 V over its vdsat at ss_cold (same
+  scratch deck). The input device's drain sits at 0.12 V at ss_cold, 0.06 V
+  over its vdsat.
+
+Noise
+-----
+
+Noise budget of the drawn channel
+  The noise testbench ranks every device's share of the integrated output
+  noise at 10 pF. The table groups them for the channel as it stood before the
+  noise work (schematic, commit 3d24f2f, code 3 at tt and code 0 at ss_hot), in
+  electrons rms. Each group is the root of its summed noise power, so the
+  groups add in quadrature to the total.
+
+  ========================================  ========  ========  ==========  ==========
+  Contributor                               tt low    tt high   ss_hot low  ss_hot high
+  ========================================  ========  ========  ==========  ==========
+  input device xm1, 1/f                     330       358       332         365
+  input device xm1, white                   280       307       323         359
+  input device xm1, body resistance         50        54        52          58
+  fold source xm2                           111       121       129         143
+  fold sink xm5                             77        84        89          99
+  triode units (Mf, Mpz, Mb, Mq)            99        259       96          257
+  replica                                   36        144       44          179
+  bias and reference                        95        96        95          96
+  shaper1, R1                               81        329       86          348
+  shaper1, input device                     55        225       63          257
+  shaper1, other                            34        139       39          157
+  quiet shaper1, R1                         81        329       86          348
+  quiet shaper1, input device               55        223       64          257
+  quiet shaper1, other                      34        138       39          157
+  shaper2, input T resistors                134       542       146         591
+  shaper2, feedback resistors               74        299       81          329
+  shaper2, input pair                       48        192       54          218
+  shaper2, other                            53        213       59          239
+  other                                     28        82        27          124
+  total                                     528       1082      568         1185
+  ========================================  ========  ========  ==========  ==========
+
+  What halving each group's noise power would cost:
+
+  - Input device, 1/f: twice the gate area at the same current would raise its
+    gate capacitance from about 4 to 8 pF beside the 10 pF detector, and
+    (Cdet + Cgs)^2/Cgs barely moves there. Another device type is the lever.
+  - Input device, white: twice its gm, which in moderate inversion is nearly
+    twice its 1.8 mA (3.2 mW more).
+  - Fold source xm2: twice its overdrive (1 V instead of 0.5 V), which a 1.7 V
+    supply cannot give.
+  - Fold sink xm5: twice its overdrive, which takes from the CSA output swing
+    that the output cascode already lacks at ff_hot.
+  - Shaper1's R1: half the resistance with twice C1 and twice Cpz, so the
+    charge gain holds. That is 12 more MIM and 12 more triode units and twice
+    the CSA's capacitive load.
+  - Shaper1's input device: twice its current in both instances (0.4 mA).
+  - Quiet shaper1: it carries no signal, so its noise can be taken out of the
+    band for the area of one capacitor.
+  - Shaper2's resistors: half their value and twice the MIM area, with twice
+    the signal current from shaper1, whose 20 uA output branch then runs out
+    at full scale.
+  - Triode units: twice their resistance doubles the feedback time constant
+    and the pile-up of the baseline.
+
+  On the high range every later stage counts 4.1 times more in electrons than
+  on the low range, because 165 fC reaches shaper1's output with the same
+  0.57 V as 40 fC does. Raising the pole-zero charge gain on the high range
+  cannot change that, because shaper1's output swing is used up at full scale
+  and C1 must grow with Cpz. The input device alone gives 475 to 515 e on the
+  high range, so 500 e there needs a different input device and later stages
+  near zero. The low range can reach 500 e if the input device's 1/f part goes
+  and the quiet copy's noise goes.
+
+Attempts on the stretch rows
+  Each attempt below was judged by its ENC at tt and ss_hot on both ranges,
+  and by its power, phase margins and gain ratio. The base for the schematic
+  attempts is the channel with attempt 1 in place (commit b9e7896): 518 and
+  557 e on the low range, 996 and 1086 e on the high range, gain ratio 4.06 to
+  4.11, pm_csa 66.1 degrees at ss_hot, pm_shaper1 77.1 degrees, 6.31 mW.
+
+  1. Quiet shaper1 out of the band, both ranges, kept. A 5 pF MIM across the
+     quiet instance (xcqf in the channel) holds its gain near one in the
+     shaping band, while its operating point, and so its tracking of the
+     supply and of the input level, stays that of the main copy. Extracted
+     core: 536 to 525 e (tt) and 579 to 566 e (ss_hot) on the low range, 1080
+     to 992 e and 1180 to 1080 e on the high range. Power is unchanged, pm_csa
+     stays at 64.1 degrees (ss_hot), pm_shaper1 reads 77.2 degrees at worst,
+     and the gain ratio 3.98 to 4.05 at tt and ss_hot. 10 pF instead of 5 pF
+     gained 5 e more on the high range.
+  2. Larger input gate area, low range, not kept. W 1.5 times at L = 0.4 gave
+     515 e (tt) and 557 e (ss_hot) on the low range and 998 and 1086 e on the
+     high range (schematic), pm_csa 68.1 degrees, gain ratio 4.05 to 4.09.
+     L = 0.6 gave 545 e at tt. The area is at its optimum for nfet_01v8.
+  3. Input device of nfet_01v8_lvt, both ranges, kept. The kit's flicker
+     noise for this device is far lower, and the input device's 1/f part fell
+     from 330 to 16 e (schematic, tt, low range). The replica's and shaper1's input devices
+     changed with it, so their gate-source voltages still track. Extracted core
+     with attempt 1: 386 e (tt) and 433 e (ss_hot) on the low range, 889 and
+     981 e on the high range, pm_csa 64.5 degrees at ss_hot, power unchanged.
+     The input level falls by about 0.1 V, which took the CSA output cascode
+     into triode at ff_hot (gain ratio 3.860 there, see "Output cascode at its
+     edge at ff_hot").
+
+  Two more attempts on the high range, neither kept (schematic, base as above):
+
+  4. Pole-zero charge gain doubled: 12 Cpz and 12 Mpz units (and 12 quiet
+     units), C1 doubled and R1 halved so the gain holds. 955 e (tt) and 1041 e
+     (ss_hot) on the high range, 516 and 545 e on the low range, pm_csa 73.5
+     degrees, gain ratio 4.00 to 4.08, but the low-range peaking time at
+     ss_hot rose to 79.3 ns of 80.5 ns. 4% for 24 units was not worth it.
+  5. Shaper2's networks at half impedance (resistors halved, MIM doubled).
+     896 e (tt) and 978 e (ss_hot) on the high range, 507 and 535 e on the low
+     range, pm_csa 67.3 degrees, pm_shaper2 87.9 degrees, gain ratio 4.06 to
+     4.11, but shaper1's 20 uA output branch could not drive the lower load at
+     full scale: the high-range gain at ss_hot fell to 4.37 mV/fC and its tail
+     rose to 0.96%.
+
+  Capacitors of 20 pF on the cascode gates vbpc and vbnc, tried beside these,
+  gave 511 and 549 e on the low range and 991 and 1082 e on the high range
+  (schematic), too little for their area. The power work then halved
+  shaper1's input path (see "Input path at half current"), which costs some of
+  the gain on the high range. The low-range stretch row is met at every
+  corner. The high-range row stays unmet with three attempts recorded, for the
+  reason given under the budget above.
 
 Shaper1
 -------
@@ -245,6 +369,9 @@ Input path at half current
   with the earlier core and the new shaper1 and reference, so the core's own
   changes are not the cause. The CSA output drives Cpz into shaper1's input,
   which holds pz less firmly with half the gm.
+  A 1.5 pF MIM at the CSA output (xcc3, 1 pF before) and the ibcf capacitor
+  bring pm_csa back to 63.4 degrees at ss_hot (extracted core). Shaper2's MIM
+  parts were made 4% smaller, which puts the trim back on code 3 at tt.
 
 Shaper2
 -------
@@ -427,6 +554,16 @@ Drifting baseline read as pulses
   script now refuses a settled pulse under rd_floor, which the power-up
   testbench sets to 0.4 V, half the nominal 0.8 V.
 
+Trim at the corner's temperature
+  The trim script set option temp=27, which ngspice ignores in a sourced
+  script, so the trim's transient ran at the corner's temperature (TEMP = 70 in
+  the ss_hot log). It now sets the variable temp, which does take effect, and
+  the reset after the trim returns every later analysis to the corner's own
+  temperature, as each log's "Doing analysis at TEMP" lines show. The range and
+  trim pins now follow the 1.8 V trim supply too, where they stayed at the
+  corner's supply. At ss_hot the trim's peaking time at code 3 moved from 89.7
+  to 88.6 ns, and the code stayed 0.
+
 Operating point taken from a transient
   When Newton, gmin and source stepping all fail, ngspice runs a transient and
   takes wherever it ends as the operating point, with only a note in the log.
@@ -458,10 +595,15 @@ Noise input refused
 Loop phase read on the wrong branch
   With the core's xb3 at W=1.65 or 1.85 the loops testbench read pm_csa as -73
   to -97 degrees at tt and ff_cold, while the channel's transient settled as
-  before. The loop gain's phase on the high range at 5 pF, printed at 1 Hz,
-  1 kHz, 1 MHz and 100 MHz, matched that at W=1.5 within 1 degree at 1 MHz and
-  100 MHz, but 360 degrees higher, and differed at 1 kHz. The continuous phase
-  takes a step of more than 180 degrees between two points of the sweep below
-  1 MHz and lands on the other branch. The cause of that step is not known. The
-  testbench was left as it is, and xb3 stays at W=1.5, where the five corners
-  read 57.2 degrees or more (extracted core).
+  before. The loop gain's phase matched that at W=1.5 within 1 degree at 1 MHz
+  and 100 MHz, but 360 degrees higher. A sweep of 400 points a decade at ff_cold
+  showed the cause: the loop gain has a pole pair near 850 Hz in the right half
+  plane, with a peak of 113 dB, and its phase rises through 180 degrees there.
+  Holding ibcf or pd0f on an ideal capacitor removed it, while holding vbnc,
+  vbncf, vbpc, vgf, vgq or pd2 did not. With the CSA loop broken, the fold
+  sink's Cgd carries the CSA output swing into ibcf, and ibcf drives both the
+  fold sink and, through pd0f, the fold source. That loop needs the broken CSA
+  loop's high output impedance, so the closed channel never shows it, but it
+  turns the continuous phase by 360 degrees before the crossing. A capacitor of
+  25 pF from ibcf to vss (xcn1) removes the pair at every corner. 5 pF was
+  enough before the fold sink family's second doubling and was not after.
