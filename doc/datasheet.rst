@@ -10,7 +10,8 @@ Mpz) passes the charge to shaper1, a scaled copy of the CSA amplifier with one
 real pole. Shaper2, a fully differential bridged-T shaper with its own
 common-mode feedback, adds a complex pole pair and drives the ADC. A quiet copy
 of shaper1 holds shaper2's other input, so the output is differential from the
-first pulse on. A beta-multiplier reference biases every block.
+first pulse on. A capacitor across the quiet copy keeps its noise out of the
+shaping band. A beta-multiplier reference biases every block.
 
 The range pin selects 5 mV/fC (high range, 165 fC full scale) or 20 mV/fC (low
 range, 40 fC full scale). The peaking time is 70 ns on a 5 to 10 pF detector
@@ -40,8 +41,8 @@ outp, outn              output     differential output, common mode near vdd/2
 
 The digital inputs are static CMOS levels. Each is driven through 1 kOhm in every
 testbench. The range pin may change at any time. A change puts a pulse on the
-output (110 mV, 13% of full scale, in the case given under known limits), and
-the output is back within 1% of full scale 2 us later.
+output (up to 187 mV, 23% of full scale, see known limits), and the output is
+back within 1% of full scale 2 us later.
 
 Operating conditions
 --------------------
@@ -65,56 +66,83 @@ from their SPICE netlists), the schematic (every block from its SPICE netlist)
 or the model. The runs are:
 
 - CI: ``signoff run signoff/pavcsa.toml`` in ``.ci/run`` on a clean clone of
-  commit 82fc87a, extracted core. Worst over the five corners (tt, ss and ff at
+  commit df21384, extracted core. Worst over the five corners (tt, ss and ff at
   -20 and 70 C with the supply at its matching end) and, where a row has them,
   over 20 fixed-seed mismatch samples at tt.
-- Schematic: ``make schematic`` on commit ed2486a. The circuit has not changed
-  since.
-- Records: ``make records`` on the model with ``model/params_tt.svh``, commit 5d23525.
+- Schematic: ``make schematic`` on commit 2a6bb2a.
+- Records: ``make records`` on the model with ``model/params_tt.svh``, commit 6cf32ed.
 
-==================================================  ==================  ===============  ===============  =========
-Figure                                              Limit               Typical (tt)     Worst            Source
-==================================================  ==================  ===============  ===============  =========
-Conversion gain, high range (5 and 10 pF)           4.25 to 5.75 mV/fC  5.04 mV/fC       5.28 (ff_cold)   extracted
-Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      20.1 mV/fC       21.0 (ff_cold)   extracted
-Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.94 to 4.00     3.897 (ff_hot)   extracted
-Peaking time at 5 pF, high range                    59.5 to 80.5 ns     71.1 ns          64.9 (ff_cold)   extracted
-Peaking time at 5 pF, low range                     59.5 to 80.5 ns     73.7 ns          75.6 (ss_hot)    extracted
-Undershoot at full scale                            1% max              0%               0%               extracted
-Tail 250 ns after the peak, high range              1% max              0.419%           0.454% (ss_hot)  extracted
-Tail 250 ns after the peak, low range               1% max              0.464%           0.526% (ff_hot)  extracted
-Differential offset, 3 sigma of 20 samples at tt    60 mV max           21.0 mV          21.0 mV          extracted
-Power                                               6.5 mW max at tt    6.31 mW          6.31 mW          extracted
-ENC at 10 pF, low range                             800 e max           536 e            579 e (ss_hot)   extracted
-ENC at 10 pF, high range                            none binding        1080 e           1180 e (ss_hot)  extracted
-Phase margin, CSA                                   55 deg min          69.8 deg         64.1 (ss_hot)    extracted
-Phase margin, CMFB                                  55 deg min          65.8 deg         62.6 (ff_cold)   extracted
-Range change, distance from baseline after 2 us     1% of full scale    0.018%           0.027%           extracted
-INL, 10 to 165 fC, high range                       1% (stretch)        0.089%           0.089%           extracted
-Model peak against the transistors, high range      3% max              0.05%            0.20% (ff_hot)   model
-Model peak against the transistors, low range       3% max              0.75%            1.16% (ff_hot)   model
-Model testbench failures                            0                   0                0                model
-==================================================  ==================  ===============  ===============  =========
+==================================================  ==================  ===============  ===================  =========
+Figure                                              Limit               Typical (tt)     Worst                Source
+==================================================  ==================  ===============  ===================  =========
+Conversion gain, high range (5 and 10 pF)           4.25 to 5.75 mV/fC  5.07 mV/fC       5.33 (ff_cold)       extracted
+Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      20.3 mV/fC       21.4 (ff_cold)       extracted
+Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.95 to 4.01     3.915 (ss_cold)      extracted
+Gain ratio, 20 mismatch samples at tt               3.88 to 4.12        3.95 to 4.02     3.947 (sample 11)    extracted
+Peaking time at 5 pF, high range                    59.5 to 80.5 ns     72.3 ns          74.8 (ss_hot)        extracted
+Peaking time at 5 pF, low range                     59.5 to 80.5 ns     75.1 ns          78.2 (ss_hot)        extracted
+Peaking time at 10 pF, high range                   information         72.8 ns          75.4 (ss_hot)        extracted
+Peaking time at 10 pF, low range                    information         77.3 ns          80.7 (ss_hot)        extracted
+Undershoot at full scale                            1% max              0.07%            0.18% (sample 17)    extracted
+Tail 250 ns after the peak, high range              1% max              0.154%           0.262% (sample 13)   extracted
+Tail 250 ns after the peak, low range               1% max              0.090%           0.203% (sample 13)   extracted
+Differential offset, 3 sigma of 20 samples at tt    60 mV max           33.5 mV          33.5 mV              extracted
+Power                                               6.5 mW max at tt    5.97 mW          7.75 (ff_hot)        extracted
+Power, 20 mismatch samples at tt                    6.5 mW max          5.81 to 6.11 mW  6.11 (sample 5)      extracted
+ENC at 10 pF, low range                             800 e max           408 e            464 e (ss_hot)       extracted
+ENC at 10 pF, high range                            500 e (stretch)     926 e            1032 e (ss_hot)      extracted
+Supply noise as input charge, 1 mV rms, low range   150 e max           23 e             32 e (ff_hot)        extracted
+Supply noise as input charge, 1 mV rms, high range  150 e max           19 e             34 e (ff_hot)        extracted
+Ready time after power-up                           1 ms max            200 us           300 us (ss_cold)     extracted
+Phase margin, CSA                                   55 deg min          69.0 deg         63.4 (ss_hot)        extracted
+Phase margin, CMFB                                  55 deg min          71.5 deg         68.7 (ff_cold)       extracted
+Range change, distance from baseline after 2 us     1% of full scale    0.040%           0.058% (ss_hot)      extracted
+Range change, largest excursion, to the low range   information         -119 mV          -187 (ff_cold)       extracted
+Range change, largest excursion, to the high range  information         4 mV             -111 (ss_hot)        extracted
+INL, 10 to 165 fC, high range                       1% (stretch)        0.080%           0.269% (ff_hot)      extracted
+Model peak against the transistors, high range      3% max              1.28%            1.79% (ss_cold)      model
+Model peak against the transistors, low range       3% max              1.53%            2.14% (ss_cold)      model
+Model testbench failures                            0                   0                0                    model
+==================================================  ==================  ===============  ===================  =========
 
-Gain and peaking time at tt are at 5 pF. The full table of every row, with the
-schematic and the model beside the extracted core, is in the README. The model and the transistors agree at each corner as follows.
-The trim code is the one that the channel's trim run picked, and the model's
-parameters come from block runs at that code.
+Gain and peaking time at tt are at 5 pF. Power is specified at tt. The worst
+corners draw more (ss_cold 4.07, ss_hot 5.21, ff_cold 6.93 and ff_hot 7.75 mW).
+The full table of every row, with the schematic and the model beside the
+extracted core, is in the README. The model and the transistors agree at each
+corner as follows. The trim code is the one that the channel's trim run
+picked, and the model's parameters come from block runs at that code.
 
 =========  ====  =====================  =====================  ===============  ===============
 Corner     Code  Gain high, tr/model    Gain low, tr/model     tp high, tr/mod  ENC 10 pF low
 =========  ====  =====================  =====================  ===============  ===============
-tt         3     5.04 / 5.03            20.1 / 20.3            71.1 / 71.1      536 / 540 e
-ss_cold    0     5.00 / 5.00            20.0 / 20.1            72.3 / 71.4      525 / 533 e
-ss_hot     0     5.01 / 5.00            20.1 / 20.2            72.7 / 72.4      579 / 584 e
-ff_cold    6     5.28 / 5.27            21.0 / 21.2            64.9 / 65.0      502 / 506 e
-ff_hot     6     5.26 / 5.27            20.8 / 21.0            66.7 / 67.1      552 / 552 e
+tt         3     5.07 / 5.00            20.3 / 20.0            72.3 / 72.9      408 / 425 e
+ss_cold    0     5.02 / 4.93            20.1 / 19.6            73.2 / 73.3      407 / 425 e
+ss_hot     0     5.01 / 4.94            20.1 / 19.8            74.8 / 75.3      464 / 485 e
+ff_cold    6     5.33 / 5.27            21.4 / 21.1            65.3 / 65.9      356 / 370 e
+ff_hot     6     5.32 / 5.26            21.2 / 21.0            67.0 / 68.2      420 / 436 e
 =========  ====  =====================  =====================  ===============  ===============
 
 "tr" is the channel testbench on the extracted core at 5 pF, "model" the model
 in Icarus Verilog. The ENC column gives the noise testbench (.noise of the
 whole channel, extracted core) and the model's formula, whose noise comes from
 the block runs' .noise.
+
+Supply and power-up
+-------------------
+
+The supply testbench puts 1 mV rms of white noise from 10 kHz to 100 MHz on
+vdd and gives the output noise it causes as an input charge at 10 pF. The
+range inverters run from a filtered local rail, and the filtered bias gates of
+PMOS devices are held to vdd and those of NMOS devices to vss, so the figure
+stays under 35 e at every corner.
+
+After the supply reaches 1.7 V, the gain is within 1% of its settled value
+after the ready time (300 us at worst, for a 10 us or a 1 ms supply ramp, read
+on the power-up testbench's grid of pulse times). A start aid in the core and
+in shaper1 shorts the bias filters until a timer that starts with the bias
+trips. While the aid is active the gain reads up to 1.7% high. Nothing
+discharges the timers, so a short dip of the supply may not arm the aid
+again. That case was not simulated.
 
 Trim procedure
 --------------
@@ -183,31 +211,37 @@ model holds the code that its parameters were taken at, and has no trim pins.
 Known limits
 ------------
 
-- The ENC misses the stretch limit of 500 e: 579 e on the low range and
-  1180 e on the high range at ss_hot (extracted, CI). The input device alone
-  gives about 440 e on the low range. Shaper2's input resistors and shaper1's
-  feedback resistor lead on the high range.
-- The gain ratio has the least margin of the binding rows, 3.897 at ff_hot
+- The ENC on the high range misses the stretch limit of 500 e: 1032 e at
+  ss_hot (extracted, CI). On the high range 165 fC reaches shaper1's output at
+  the same 0.57 V as 40 fC on the low range, so every later stage counts 4.1
+  times more in electrons. Shaper2's input resistors and shaper1's feedback
+  resistor lead there. The low range meets it, 464 e at ss_hot.
+- The gain ratio has the least margin of the binding rows, 3.915 at ss_cold
   against 3.88 (extracted, CI). The low range rises more slowly, so its gain
-  reads 1.3% lower at 10 pF than at 5 pF.
-- Power is specified at tt (6.31 mW). At the fast and the slow-with-low-resistor
-  crossings of the corners the channel draws up to 9.5 mW (``doc/crossings.md``).
+  reads 1.7 to 2.3% lower at 10 pF than at 5 pF.
+- Power is specified at tt (5.97 mW, and 6.11 mW in the worst of 20 mismatch
+  samples). The fast corners draw up to 7.75 mW, and the crossings of fast
+  transistors with low resistors more (``doc/crossings.md``).
+- The low-range peaking time at ss_hot is 78.2 ns at 5 pF and 80.7 ns at 10 pF,
+  with the trim at code 0, the end of its range.
 - The trim rule assumes that the peaking time scales with the code. Over codes 0
-  to 7 it scales by 0.83 to 1.26 of its code-3 value on the high range, where the rule
+  to 7 it scales by 0.84 to 1.25 of its code-3 value on the high range, where the rule
   expects 0.76 to 1.32 (the trim sweep plotted above, extracted core),
   so a channel near the boundary of two codes can be trimmed one code off.
-- A range change puts a pulse on the output. In the channel testbench at tt
-  (``make plots`` on 5d23525, extracted core) a change to the low range 2.5 us
-  after a full-scale pulse gives -110 mV (13% of full scale), and a change to
-  the high range 2.5 us after one gives -31 mV. Discard the events of the first
-  500 ns after a change.
-- In the same run the model gives -104 mV for the change to the low range but
-  -62 mV for the change to the high range. Its switch charge
-  grows with the CSA step left from earlier charge, fitted from a change at rest
-  and one 2.5 us after a pulse, and does not follow slower bias disturbances
-  from an earlier change.
+- A range change puts a pulse on the output. In the channel testbench
+  (extracted core, CI) a change to the low range 2.5 us after a full-scale
+  pulse gives -119 mV at tt and up to -187 mV at ff_cold (23% of full scale),
+  and a change to the high range 2.5 us after one gives 4 mV at tt and up to
+  -111 mV at ss_hot. The output is back within 0.06% of full scale 2 us after
+  the change, so discard the events of the first 2 us.
+- In the model run at tt (``make plots`` on 2a6bb2a, extracted core) the model
+  gives -118 mV for the change to the low range, where the transistors give
+  -120 mV, and -16 mV for the change to the high range, where they give 4 mV.
+  Its switch charge grows with the CSA step left from earlier charge, fitted
+  from a change at rest and one 2.5 us after a pulse, and does not follow
+  slower bias disturbances from an earlier change.
 - The model's Cdet sets its noise only. Its gain and peaking time are those at
-  5 pF, where the transistors read 1.3% higher on the low range than at 10 pF.
+  5 pF, where the transistors read 1.7 to 2.3% higher on the low range than at 10 pF.
 
 Plots
 -----
@@ -228,7 +262,7 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 287 by 370 um.
+   The drawn core, 496 by 449 um.
 
 Each plot carries the run that made it in its footer. ``make plots`` runs the
 model and noise testbenches and the trim sweep at tt and draws the plots with

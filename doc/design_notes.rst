@@ -115,6 +115,9 @@ Supply noise into the input
   the low range and 20.2 to 92.3 e on the high range, worst at ss_cold, where the
   transfer at 4 MHz is 1.12 and 0.28 V/V. What is left is mostly path 2, which a
   longer xm6 would reduce at some cost in the CSA's phase margin.
+  The lvt input device, the capacitor on ibcf and the other later changes
+  brought the figures to 23 e (low) and 19 e (high) at tt and 32 and 34 e at
+  worst, at ff_hot (CI run on df21384, extracted core).
 
 Offset between the CSA and shaper1
   A systematic 3.2 mV between the CSA input and shaper1's input gave a 7.7%
@@ -158,7 +161,7 @@ Slow start from power-up
 
   The added devices are listed below.
 
-  =========  ===============================================  ===========================================
+  =========  ===============================================  ==================================================
   Block      Devices                                          Function
   =========  ===============================================  ==================================================
   core       xt1 to xt4 (pfet_01v8, W=0.42, L=20, gate pd1)   timer current, about 2 nA
@@ -192,7 +195,10 @@ Slow start from power-up
   aid in place the same extracted runs give enc_low 579.7 e at ss_hot (579.1 e
   before) and 6.31 mW at tt, and every binding row of the channel, noise, loops
   and startup testbenches is met at the five corners.
-=======
+  The table above is from the start aid's own commit. On the finished circuit
+  (CI run on df21384) the ready time is 200 us at tt and 300 us at worst
+  (ss_cold).
+
 Output cascode at its edge at ff_hot
   At ff_hot and 165 fC the CSA output fell from 0.641 to 0.500 V while nx sat
   at 0.335 V, which left the output cascode xm4 0.166 V against a vdsat of

@@ -15,64 +15,71 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 Three sources give the figures below, each worst over the five corners and over the 20 mismatch samples where the row has them.
 
-- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 82fc87a. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took 16 min 51 s on 8 cores, of which the channel's three planted faults took 8 min 27 s.
-- Schematic: `make schematic` on commit ed2486a, every block from its SPICE netlist. The circuit has not changed since. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
+- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit df21384. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took about 21 min on 8 cores, of which the channel's three planted faults took 9 min.
+- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist. The circuit has not changed since df21384. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
 - Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (core extracted), at the trim code that the channel's own trim run picked there.
 
 The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's.
 
 | Row | Limit | Schematic | Extracted core | Model | Margin | Status |
 |---|---|---|---|---|---|---|
-| Whole channel at typical, worst error | ≤ 15% | 4.2% (tt) | 5.24% (tt) |  | 9.76% | met |
-| Whole channel at every corner | ≤ 15% | 13.4% (ss_cold) | 8% (ss_hot) |  | 7% | met |
-| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 4.63 mV/fC (ss_cold) | 5.28 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.469 mV/fC | met |
-| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 18.8 mV/fC (ss_cold) | 21.0 mV/fC (ff_cold) | 21.2 mV/fC (ff_cold) | 2 mV/fC | met |
-| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.11 (ss_cold) | 3.9 (ff_hot) |  | 0.0172 | met |
-| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.11 (tt sample 19) | 3.94 (tt sample 16) |  | 0.0568 | met |
-| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 76.8 ns (ss_cold) | 64.9 ns (ff_cold) | 65.0 ns (ff_cold) | 5.44 ns | met |
-| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 79.4 ns (ss_cold) | 75.6 ns (ss_hot) | 75.7 ns (ss_hot) | 4.9 ns | met |
+| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.32% (tt) |  | 7.68% | met |
+| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 11.8% (ss_hot) |  | 3.24% | met |
+| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.416 mV/fC | met |
+| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.4 mV/fC (ff_cold) | 21.1 mV/fC (ff_cold) | 1.63 mV/fC | met |
+| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.089 (ff_cold) | 3.915 (ss_cold) |  | 0.0346 | met |
+| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.092 (tt sample 20) | 3.947 (tt sample 11) |  | 0.0675 | met |
+| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 74.8 ns (ss_hot) | 75.3 ns (ss_hot) | 5.66 ns | met |
+| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.2 ns (ss_hot) | 79.2 ns (ss_hot) | 2.26 ns | met |
 | Undershoot, high range | ≤ 1% | 0% (tt) | 0% (tt) |  | 1% | met |
-| Undershoot, low range | ≤ 1% | 0% (tt) | 0% (tt) |  | 1% | met |
-| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0% (tt sample 1) |  | 1% | met |
-| Undershoot under mismatch, low range | ≤ 1% | 0.0357% (tt sample 12) | 0% (tt sample 1) |  | 1% | met |
-| Tail 250 ns after the peak, high range | ≤ 1% | 0.696% (ss_cold) | 0.454% (ss_hot) |  | 0.546% | met |
-| Tail 250 ns after the peak, low range | ≤ 1% | 0.595% (ss_cold) | 0.526% (ff_hot) |  | 0.474% | met |
-| Tail under mismatch, high range | ≤ 1% | 0.619% (tt sample 6) | 0.457% (tt sample 8) |  | 0.543% | met |
-| Tail under mismatch, low range | ≤ 1% | 0.559% (tt sample 5) | 0.568% (tt sample 15) |  | 0.432% | met |
-| Differential offset | ≥ -60 and ≤ 60 mV | 0.0457 mV (ss_cold) | 0.021 mV (ss_cold) |  | 60.0 mV | met |
-| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -18.9 mV (tt, 3sigma of 20 samples) | -21.0 mV (tt, 3sigma of 20 samples) |  | 39.0 mV | met |
-| Power at typical | ≤ 6.5 mW | 6.31 mW (tt) | 6.31 mW (tt) |  | 0.192 mW | met |
-| ENC at 10 pF, low range | ≤ 800 e | 568.5 e (ss_hot) | 579.1 e (ss_hot) | 584 e (ss_hot) | 220.9 e | met |
-| ENC at 10 pF, low range (stretch) | ≤ 500 e | 568.5 e (ss_hot) | 579.1 e (ss_hot) | 584 e (ss_hot) | -79.1 e | missed, stretch |
-| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1185 e (ss_hot) | 1180 e (ss_hot) | 1210 e (ss_hot) | -680.0 e | missed, stretch |
-| Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 66.1 deg (ss_hot) | 64.1 deg (ss_hot) |  | 9.14 deg | met |
-| Phase margin, replica | ≥ 55 deg | 78.8 deg (ff_cold) | 77.1 deg (ff_hot) |  | 22.1 deg | met |
-| Phase margin, shaper1 (both instances) | ≥ 55 deg | 82.3 deg (ff_cold) | 84.3 deg (ff_cold) |  | 29.3 deg | met |
-| Phase margin, shaper2 (differential) | ≥ 55 deg | 90.0 deg (ss_cold) | 88.9 deg (ss_cold) |  | 33.9 deg | met |
-| Phase margin, CMFB | ≥ 55 deg | 62.6 deg (ff_cold) | 62.6 deg (ff_cold) |  | 7.63 deg | met |
-| Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ss_cold) | 100.0% (ss_cold) |  | 5% | met |
-| Model peak against the extracted channel, high range | ≤ 3% | | | 0.199% (ff_hot) | 2.80% | met |
-| Model peak against the extracted channel, low range | ≤ 3% | | | 1.16% (ff_hot) | 1.84% | met |
-| Model testbench failures | ≤ 0 | | | 0 (tt) | 0 | met |
-| Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | | | 5.27 mV/fC (ff_cold) | 0.476 mV/fC | met |
-| Model gain, low range | ≥ 17 and ≤ 23 mV/fC | | | 21.2 mV/fC (ff_cold) | 1.79 mV/fC | met |
-| INL, 10 to 165 fC, high range (stretch) | ≤ 1% | 0.0664% (tt) | 0.0888% (tt) |  | 0.911% | met, stretch |
-| Range change to low settles in 2 us | ≤ 1% | 0.0304% (ss_cold) | 0.0269% (ff_cold) | 0.0313% (tt) | 0.973% | met |
-| Range change to high settles in 2 us | ≤ 1% | 0.0584% (ss_cold) | 0.0263% (ss_hot) | 0.0311% (tt) | 0.974% | met |
+| Undershoot, low range | ≤ 1% | 0% (tt) | 0.0949% (ff_cold) |  | 0.905% | met |
+| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0.00715% (tt sample 19) |  | 0.993% | met |
+| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.176% (tt sample 17) |  | 0.824% | met |
+| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.158% (ss_hot) |  | 0.842% | met |
+| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.112% (ss_hot) |  | 0.888% | met |
+| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.262% (tt sample 13) |  | 0.738% | met |
+| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.203% (tt sample 13) |  | 0.797% | met |
+| Differential offset | ≥ -60 and ≤ 60 mV | 0.0504 mV (ss_cold) | 0.0538 mV (ss_cold) |  | 59.9 mV | met |
+| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | -33.5 mV (tt, 3 sigma of 20 samples) |  | 26.5 mV | met |
+| Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 5.97 mW (tt) |  | 0.531 mW | met |
+| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.11 mW (tt sample 5) |  | 0.385 mW | met |
+| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 464 e (ss_hot) | 485 e (ss_hot) | 336 e | met |
+| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 464 e (ss_hot) | 485 e (ss_hot) | 35.9 e | met, stretch |
+| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1032 e (ss_hot) | 1075 e (ss_hot) | -532 e | missed, stretch |
+| Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 31.9 e (ff_hot) |  | 118 e | met |
+| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 34.3 e (ff_hot) |  | 116 e | met |
+| Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 65.8 deg (ss_hot) | 63.4 deg (ss_hot) |  | 8.35 deg | met |
+| Phase margin, replica | ≥ 55 deg | 75.3 deg (ff_hot) | 73.8 deg (ff_hot) |  | 18.8 deg | met |
+| Phase margin, shaper1 (both instances) | ≥ 55 deg | 87.7 deg (ff_cold) | 88.9 deg (ff_cold) |  | 33.9 deg | met |
+| Phase margin, shaper2 (differential) | ≥ 55 deg | 88.5 deg (ss_cold) | 88.5 deg (ss_cold) |  | 33.5 deg | met |
+| Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 68.7 deg (ff_cold) |  | 13.7 deg | met |
+| Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ff_cold) | 100.0% (ff_cold) |  | 5% | met |
+| Ready time after power-up | ≤ 1000 us | 300 us (ss_cold) | 300 us (ss_cold) |  | 700 us | met |
+| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.79% (ss_cold) | 1.21% | met |
+| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.14% (ss_cold) | 0.858% | met |
+| Model testbench failures | ≤ 0 |  |  | 0 (tt) | 0 | met |
+| Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC |  |  | 5.27 mV/fC (ff_cold) | 0.484 mV/fC | met |
+| Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.1 mV/fC (ff_cold) | 1.92 mV/fC | met |
+| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.0799% (tt) |  | 0.92% | met, stretch |
+| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.269% (ff_hot) |  | 0.731% | met, stretch |
+| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0222% (ff_cold) | 0.0045% (ff_cold) | 0.978% | met |
+| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0585% (ss_hot) | 0.0062% (ss_hot) | 0.942% | met |
 
-Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain and peaking time are at 5 pF, its ENC at 10 pF from the block runs' .noise, and its range-change figures from its own pulse testbench, which repeats the channel testbench's stimulus. The trim picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The gain ratio has the least margin: the low range rises more slowly, so its gain reads 1.3% lower at 10 pF than at 5 pF, and the extracted core reads about 2.5% lower than the schematic because of wiring from the input to the feedback node. A small trim capacitor on the high range (xcf5) centres the extracted ratio. The power row holds at typical alone, and the fast and the slow-with-low-resistor crossings draw up to 9.5 mW (see `doc/crossings.md`).
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain and peaking time are at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin (78.2 ns against 80.5 ns), because the trim has reached code 0 there. The gain ratio follows (3.915 at ss_cold): the low range rises more slowly, so its gain reads about 2% lower at 10 pF than at 5 pF. The power rows hold at typical alone, where every one of the 20 mismatch samples draws 6.11 mW or less. The fast corners draw up to 7.75 mW.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.7% of 1/Cf (limit 95 to 105%). The drawn core is 287 by 370 um.
+The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
+
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.6% of 1/Cf (limit 95 to 105%). The drawn core is 496 by 449 um.
 
 ![core layout](doc/core_layout.png)
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup (it stays off at ss_cold and ff_cold). A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.86 mV/fC over the corners) and by model_gain_high, the model's own gain row (6.53 to 6.89 mV/fC).
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup (it stays off at every corner but ff_hot). A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.48 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row (6.44 to 6.87 mV/fC).
 
 The datasheet for a designer who places this channel is `doc/datasheet.rst`, with its plots.
 
 ## Using it
 
-You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS today. `signoff/pending` lists what is still unmet, with its reason: the two stretch ENC rows, which gate nothing.
+You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS today. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing.
 
 | Command | What it does |
 |---|---|
@@ -101,7 +108,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, noise, supply rejection, loops, linearity, startup, shaper2, core, the model's core and shaper block runs, trim sweep), the shared stimulus, the measurement scripts that they source (trim, peak, pulse, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, biquad fit, step), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, noise, supply rejection, power-up, loops, linearity, startup, shaper2, core, the model's core and shaper block runs, trim sweep), the shared stimulus, the measurement scripts that they source (trim, peak, pulse, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel, its testbenches (pulse, self-checking, ENC, gain curve, pile-up) and its parameters at tt, generated by `make model-params` |
 | layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
