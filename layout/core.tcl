@@ -535,7 +535,7 @@ proc draw {} {
     mos xs2 nfet_01v8 6 0.15 1 cfh rangeh tmid
     mos xs3 nfet_01v8 1 0.15 1 rep_f rangeb tmid
     mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
-    mos xcn1 nfet_01v8 15 10 20 vss ibcf vss
+    mos xcn1 nfet_01v8 20 10 36 vss ibcf vss
     mos xcq nfet_01v8 10 10 2 vss vgq vss
     mos xct nfet_01v8 10 10 3 vss ptime vss
     mos xi3n nfet_01v8 0.5 0.15 1 pon ptime vss

@@ -71,7 +71,7 @@ xcc1 vss vbncf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=4 ad=8.7 as=8.7 pd=6
 * Hold ibcf with its own capacitor to vss. Its gates alone left the fold sink's
 * Cgd to close a loop through ibcf and pd0f, which put a right-half-plane pole
 * pair near 850 Hz in the CSA's loop gain and turned its phase by 360 degrees.
-xcn1 vss ibcf vss vss sky130_fd_pr__nfet_01v8 w=300 l=10 nf=20 ad=43.5 as=43.5 pd=311 ps=311 $ about 25 pF, against the fold sink family's Cgd
+xcn1 vss ibcf vss vss sky130_fd_pr__nfet_01v8 w=720 l=10 nf=36 ad=104 as=104 pd=760 ps=760 $ about 60 pF, against the fold sink family's Cgd
 
 * start aid
 * The timer charges from pd1 once the bias runs, and pon shorts the filters
