@@ -262,7 +262,7 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 496 by 449 um.
+   The drawn core, 660 by 454 um.
 
 Each plot carries the run that made it in its footer. ``make plots`` runs the
 model and noise testbenches and the trim sweep at tt and draws the plots with

@@ -610,6 +610,11 @@ Loop phase read on the wrong branch
   sink's Cgd carries the CSA output swing into ibcf, and ibcf drives both the
   fold sink and, through pd0f, the fold source. That loop needs the broken CSA
   loop's high output impedance, so the closed channel never shows it, but it
-  turns the continuous phase by 360 degrees before the crossing. A capacitor of
-  25 pF from ibcf to vss (xcn1) removes the pair at every corner. 5 pF was
-  enough before the fold sink family's second doubling and was not after.
+  turns the continuous phase by 360 degrees before the crossing. A capacitor
+  from ibcf to vss (xcn1) removes the pair. 5 pF was enough before the fold
+  sink family's second doubling and was not after. 25 pF held at the five
+  corners, but the crossings run put the pair back at ff_rchigh_cold_1v9 (fast
+  transistors, high resistors and capacitors, -20 C, 1.9 V), where pm_csa read
+  -96 degrees. 50 pF removed it there on the schematic, and xcn1 is now 60 pF
+  (extracted core: 63.4 degrees at worst over the five corners and 64.3 over
+  the eight crossings).

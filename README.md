@@ -69,7 +69,7 @@ Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge
 
 The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.6% of 1/Cf (limit 95 to 105%). The drawn core is 496 by 449 um.
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.6% of 1/Cf (limit 95 to 105%). The drawn core is 660 by 454 um.
 
 ![core layout](doc/core_layout.png)
 
