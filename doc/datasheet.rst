@@ -41,7 +41,7 @@ outp, outn              output     differential output, common mode near vdd/2
 
 The digital inputs are static CMOS levels. Each is driven through 1 kOhm in every
 testbench. The range pin may change at any time. A change puts a pulse on the
-output (up to 187 mV, 23% of full scale, see known limits), and the output is
+output (up to 191 mV, 23% of full scale, see known limits), and the output is
 back within 1% of full scale 2 us later.
 
 Operating conditions
@@ -66,42 +66,43 @@ from their SPICE netlists), the schematic (every block from its SPICE netlist)
 or the model. The runs are:
 
 - CI: ``signoff run signoff/pavcsa.toml`` in ``.ci/run`` on a clean clone of
-  commit df21384, extracted core. Worst over the five corners (tt, ss and ff at
+  commit 94dc1ba, extracted core. Worst over the five corners (tt, ss and ff at
   -20 and 70 C with the supply at its matching end) and, where a row has them,
   over 20 fixed-seed mismatch samples at tt.
-- Schematic: ``make schematic`` on commit 2a6bb2a.
+- Schematic: ``make schematic`` on commit 2a6bb2a, with 25 pF on ibcf where
+  the circuit now has 60 pF.
 - Records: ``make records`` on the model with ``model/params_tt.svh``, commit 6cf32ed.
 
 ==================================================  ==================  ===============  ===================  =========
 Figure                                              Limit               Typical (tt)     Worst                Source
 ==================================================  ==================  ===============  ===================  =========
 Conversion gain, high range (5 and 10 pF)           4.25 to 5.75 mV/fC  5.07 mV/fC       5.33 (ff_cold)       extracted
-Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      20.3 mV/fC       21.4 (ff_cold)       extracted
-Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.95 to 4.01     3.915 (ss_cold)      extracted
-Gain ratio, 20 mismatch samples at tt               3.88 to 4.12        3.95 to 4.02     3.947 (sample 11)    extracted
+Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      20.4 mV/fC       21.4 (ff_cold)       extracted
+Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.96 to 4.02     3.917 (ss_cold)      extracted
+Gain ratio, 20 mismatch samples at tt               3.88 to 4.12        3.95 to 4.02     3.953 (sample 3)     extracted
 Peaking time at 5 pF, high range                    59.5 to 80.5 ns     72.3 ns          74.8 (ss_hot)        extracted
 Peaking time at 5 pF, low range                     59.5 to 80.5 ns     75.1 ns          78.2 (ss_hot)        extracted
 Peaking time at 10 pF, high range                   information         72.8 ns          75.4 (ss_hot)        extracted
 Peaking time at 10 pF, low range                    information         77.3 ns          80.7 (ss_hot)        extracted
-Undershoot at full scale                            1% max              0.07%            0.18% (sample 17)    extracted
-Tail 250 ns after the peak, high range              1% max              0.154%           0.262% (sample 13)   extracted
-Tail 250 ns after the peak, low range               1% max              0.090%           0.203% (sample 13)   extracted
-Differential offset, 3 sigma of 20 samples at tt    60 mV max           33.5 mV          33.5 mV              extracted
+Undershoot at full scale                            1% max              0.07%            0.18% (sample 8)     extracted
+Tail 250 ns after the peak, high range              1% max              0.153%           0.200% (sample 7)    extracted
+Tail 250 ns after the peak, low range               1% max              0.083%           0.242% (sample 19)   extracted
+Differential offset, 3 sigma of 20 samples at tt    60 mV max           21.6 mV          21.6 mV              extracted
 Power                                               6.5 mW max at tt    5.97 mW          7.75 (ff_hot)        extracted
-Power, 20 mismatch samples at tt                    6.5 mW max          5.81 to 6.11 mW  6.11 (sample 5)      extracted
-ENC at 10 pF, low range                             800 e max           408 e            464 e (ss_hot)       extracted
-ENC at 10 pF, high range                            500 e (stretch)     926 e            1032 e (ss_hot)      extracted
-Supply noise as input charge, 1 mV rms, low range   150 e max           23 e             32 e (ff_hot)        extracted
-Supply noise as input charge, 1 mV rms, high range  150 e max           19 e             34 e (ff_hot)        extracted
+Power, 20 mismatch samples at tt                    6.5 mW max          5.85 to 6.10 mW  6.10 (sample 5)      extracted
+ENC at 10 pF, low range                             800 e max           404 e            460 e (ss_hot)       extracted
+ENC at 10 pF, high range                            500 e (stretch)     924 e            1030 e (ss_hot)      extracted
+Supply noise as input charge, 1 mV rms, low range   150 e max           26 e             35 e (ff_cold)       extracted
+Supply noise as input charge, 1 mV rms, high range  150 e max           21 e             33 e (ss_cold)       extracted
 Ready time after power-up                           1 ms max            200 us           300 us (ss_cold)     extracted
 Phase margin, CSA                                   55 deg min          69.0 deg         63.4 (ss_hot)        extracted
 Phase margin, CMFB                                  55 deg min          71.5 deg         68.7 (ff_cold)       extracted
-Range change, distance from baseline after 2 us     1% of full scale    0.040%           0.058% (ss_hot)      extracted
-Range change, largest excursion, to the low range   information         -119 mV          -187 (ff_cold)       extracted
-Range change, largest excursion, to the high range  information         4 mV             -111 (ss_hot)        extracted
-INL, 10 to 165 fC, high range                       1% (stretch)        0.080%           0.269% (ff_hot)      extracted
-Model peak against the transistors, high range      3% max              1.28%            1.79% (ss_cold)      model
-Model peak against the transistors, low range       3% max              1.53%            2.14% (ss_cold)      model
+Range change, distance from baseline after 2 us     1% of full scale    0.040%           0.059% (ss_hot)      extracted
+Range change, largest excursion, to the low range   information         -93 mV           -191 (ff_cold)       extracted
+Range change, largest excursion, to the high range  information         5 mV             113 (ff_cold)        extracted
+INL, 10 to 165 fC, high range                       1% (stretch)        0.088%           0.268% (ff_hot)      extracted
+Model peak against the transistors, high range      3% max              1.28%            1.80% (ss_cold)      model
+Model peak against the transistors, low range       3% max              1.54%            2.18% (ss_cold)      model
 Model testbench failures                            0                   0                0                    model
 ==================================================  ==================  ===============  ===================  =========
 
@@ -115,11 +116,11 @@ picked, and the model's parameters come from block runs at that code.
 =========  ====  =====================  =====================  ===============  ===============
 Corner     Code  Gain high, tr/model    Gain low, tr/model     tp high, tr/mod  ENC 10 pF low
 =========  ====  =====================  =====================  ===============  ===============
-tt         3     5.07 / 5.00            20.3 / 20.0            72.3 / 72.9      408 / 425 e
-ss_cold    0     5.02 / 4.93            20.1 / 19.6            73.2 / 73.3      407 / 425 e
-ss_hot     0     5.01 / 4.94            20.1 / 19.8            74.8 / 75.3      464 / 485 e
-ff_cold    6     5.33 / 5.27            21.4 / 21.1            65.3 / 65.9      356 / 370 e
-ff_hot     6     5.32 / 5.26            21.2 / 21.0            67.0 / 68.2      420 / 436 e
+tt         3     5.07 / 5.00            20.4 / 20.0            72.3 / 72.9      404 / 422 e
+ss_cold    0     5.02 / 4.93            20.1 / 19.6            73.2 / 73.3      402 / 420 e
+ss_hot     0     5.01 / 4.94            20.1 / 19.8            74.8 / 75.3      460 / 480 e
+ff_cold    6     5.33 / 5.27            21.4 / 21.1            65.3 / 65.9      353 / 367 e
+ff_hot     6     5.32 / 5.26            21.2 / 21.0            67.0 / 68.1      417 / 433 e
 =========  ====  =====================  =====================  ===============  ===============
 
 "tr" is the channel testbench on the extracted core at 5 pF, "model" the model
@@ -134,7 +135,7 @@ The supply testbench puts 1 mV rms of white noise from 10 kHz to 100 MHz on
 vdd and gives the output noise it causes as an input charge at 10 pF. The
 range inverters run from a filtered local rail, and the filtered bias gates of
 PMOS devices are held to vdd and those of NMOS devices to vss, so the figure
-stays under 35 e at every corner.
+stays at 35 e or less at every corner.
 
 After the supply reaches 1.7 V, the gain is within 1% of its settled value
 after the ready time (300 us at worst, for a 10 us or a 1 ms supply ramp, read
@@ -211,17 +212,18 @@ model holds the code that its parameters were taken at, and has no trim pins.
 Known limits
 ------------
 
-- The ENC on the high range misses the stretch limit of 500 e: 1032 e at
+- The ENC on the high range misses the stretch limit of 500 e: 1030 e at
   ss_hot (extracted, CI). On the high range 165 fC reaches shaper1's output at
   the same 0.57 V as 40 fC on the low range, so every later stage counts 4.1
   times more in electrons. Shaper2's input resistors and shaper1's feedback
-  resistor lead there. The low range meets it, 464 e at ss_hot.
-- The gain ratio has the least margin of the binding rows, 3.915 at ss_cold
+  resistor lead there. The low range meets it, 460 e at ss_hot.
+- The gain ratio has the least margin of the binding rows, 3.917 at ss_cold
   against 3.88 (extracted, CI). The low range rises more slowly, so its gain
   reads 1.7 to 2.3% lower at 10 pF than at 5 pF.
-- Power is specified at tt (5.97 mW, and 6.11 mW in the worst of 20 mismatch
-  samples). The fast corners draw up to 7.75 mW, and the crossings of fast
-  transistors with low resistors more (``doc/crossings.md``).
+- Power is specified at tt (5.97 mW, and 6.10 mW in the worst of 20 mismatch
+  samples). The fast corners draw up to 7.75 mW, and the crossing of slow
+  transistors with low resistors and capacitors at 70 C and 1.9 V draws
+  8.89 mW (``doc/crossings.md``).
 - The low-range peaking time at ss_hot is 78.2 ns at 5 pF and 80.7 ns at 10 pF,
   with the trim at code 0, the end of its range.
 - The trim rule assumes that the peaking time scales with the code. Over codes 0
@@ -230,9 +232,9 @@ Known limits
   so a channel near the boundary of two codes can be trimmed one code off.
 - A range change puts a pulse on the output. In the channel testbench
   (extracted core, CI) a change to the low range 2.5 us after a full-scale
-  pulse gives -119 mV at tt and up to -187 mV at ff_cold (23% of full scale),
-  and a change to the high range 2.5 us after one gives 4 mV at tt and up to
-  -111 mV at ss_hot. The output is back within 0.06% of full scale 2 us after
+  pulse gives -93 mV at tt and up to -191 mV at ff_cold (23% of full scale),
+  and a change to the high range 2.5 us after one gives 5 mV at tt and up to
+  113 mV at ff_cold. The output is back within 0.06% of full scale 2 us after
   the change, so discard the events of the first 2 us.
 - In the model run at tt (``make plots`` on 2a6bb2a, extracted core) the model
   gives -118 mV for the change to the low range, where the transistors give

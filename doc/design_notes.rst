@@ -616,5 +616,5 @@ Loop phase read on the wrong branch
   corners, but the crossings run put the pair back at ff_rchigh_cold_1v9 (fast
   transistors, high resistors and capacitors, -20 C, 1.9 V), where pm_csa read
   -96 degrees. 50 pF removed it there on the schematic, and xcn1 is now 60 pF
-  (extracted core: 63.4 degrees at worst over the five corners and 64.3 over
-  the eight crossings).
+  (loops testbench on the extracted core, commit 173d723: 63.4 degrees at
+  worst over the five corners and 64.3 over the eight crossings).

@@ -86,7 +86,7 @@ samples where the row has them, unless a row says otherwise.
 ==  ===========================================  ========  ===================================================  ==========================================
 #   Failing case                                 Severity  Fix                                                  Covered by
 ==  ===========================================  ========  ===================================================  ==========================================
-18  Supply noise reaches the input (2.05 V/V at  high      range inverters on a filtered local rail (xrr1,      supply_low and supply_high, 32 and 34 e
+18  Supply noise reaches the input (2.05 V/V at  high      range inverters on a filtered local rail (xrr1,      supply_low and supply_high, 35 and 33 e
     4 MHz, about 500 e for 1 mV rms)                       xrr2, xcrr), a 7 pF capacitor from pd0f to vdd       at worst (met)
                                                            (xcc4); paths ranked in the design notes
 19  Start from power-up unmeasured (no gain      medium    power-up testbench; a start aid in the core and in   ready_time, 300 us (met)
@@ -100,13 +100,13 @@ samples where the row has them, unless a row says otherwise.
                                                            range change's excursion are printed
 22  Input net couples to bias and range lines    medium    open: the input is redrawn as a short shielded       open until every block is drawn
                                                            route with the other blocks
-23  CSA output cascode at its edge at ff_hot     low       fold sink family four times as wide, xm4 three       inl_corners, 0.269% at ff_hot (printed);
+23  CSA output cascode at its edge at ff_hot     low       fold sink family four times as wide, xm4 three       inl_corners, 0.268% at ff_hot (printed);
                                                            times, xb3 W=3.0: xm4 has 0.19 V against 0.09 V of   the design notes' scratch deck
                                                            vdsat at the 165 fC peak at ff_hot (schematic)
-24  Quiet shaper1 doubles shaper1's noise        medium    5 pF across the quiet instance holds its gain near   enc_low 464 e (met), enc_low_stretch
-                                                           one in the band; the input devices are               (met), enc_high_stretch 1032 e
+24  Quiet shaper1 doubles shaper1's noise        medium    5 pF across the quiet instance holds its gain near   enc_low 460 e (met), enc_low_stretch
+                                                           one in the band; the input devices are               (met), enc_high_stretch 1030 e
                                                            nfet_01v8_lvt for their flicker noise                (unmet, three attempts recorded)
 25  Power over its limit in 8 of 20 samples      medium    the reference's pair, mirror and resistor four       power 5.97 mW, power_mismatch
-                                                           times larger; shaper1's input path at half           6.11 mW (met)
+                                                           times larger; shaper1's input path at half           6.10 mW (met)
                                                            current; the fold sink family wider
 ==  ===========================================  ========  ===================================================  ==========================================

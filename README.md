@@ -15,39 +15,39 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 Three sources give the figures below, each worst over the five corners and over the 20 mismatch samples where the row has them.
 
-- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit df21384. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took about 21 min on 8 cores, of which the channel's three planted faults took 9 min.
-- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist. The circuit has not changed since df21384. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
+- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 94dc1ba. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took 22 min 17 s on 8 cores, of which the channel's three planted faults took 10 min 50 s.
+- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist. The one circuit change since is the capacitor on ibcf in the core (xcn1), 25 pF then and 60 pF now. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
 - Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (core extracted), at the trim code that the channel's own trim run picked there.
 
 The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's.
 
 | Row | Limit | Schematic | Extracted core | Model | Margin | Status |
 |---|---|---|---|---|---|---|
-| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.32% (tt) |  | 7.68% | met |
-| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 11.8% (ss_hot) |  | 3.24% | met |
-| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.416 mV/fC | met |
-| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.4 mV/fC (ff_cold) | 21.1 mV/fC (ff_cold) | 1.63 mV/fC | met |
-| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.089 (ff_cold) | 3.915 (ss_cold) |  | 0.0346 | met |
-| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.092 (tt sample 20) | 3.947 (tt sample 11) |  | 0.0675 | met |
-| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 74.8 ns (ss_hot) | 75.3 ns (ss_hot) | 5.66 ns | met |
-| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.2 ns (ss_hot) | 79.2 ns (ss_hot) | 2.26 ns | met |
+| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.29% (tt) |  | 7.71% | met |
+| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 11.7% (ss_hot) |  | 3.27% | met |
+| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.415 mV/fC | met |
+| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.4 mV/fC (ff_cold) | 21.1 mV/fC (ff_cold) | 1.62 mV/fC | met |
+| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.089 (ff_cold) | 3.917 (ss_cold) |  | 0.0373 | met |
+| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.092 (tt sample 20) | 3.953 (tt sample 3) |  | 0.0726 | met |
+| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 74.8 ns (ss_hot) | 75.3 ns (ss_hot) | 5.67 ns | met |
+| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.2 ns (ss_hot) | 79.2 ns (ss_hot) | 2.29 ns | met |
 | Undershoot, high range | ≤ 1% | 0% (tt) | 0% (tt) |  | 1% | met |
-| Undershoot, low range | ≤ 1% | 0% (tt) | 0.0949% (ff_cold) |  | 0.905% | met |
-| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0.00715% (tt sample 19) |  | 0.993% | met |
-| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.176% (tt sample 17) |  | 0.824% | met |
-| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.158% (ss_hot) |  | 0.842% | met |
-| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.112% (ss_hot) |  | 0.888% | met |
-| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.262% (tt sample 13) |  | 0.738% | met |
-| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.203% (tt sample 13) |  | 0.797% | met |
+| Undershoot, low range | ≤ 1% | 0% (tt) | 0.0986% (ff_cold) |  | 0.901% | met |
+| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0% (tt sample 1) |  | 1% | met |
+| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.177% (tt sample 8) |  | 0.823% | met |
+| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.156% (ss_hot) |  | 0.844% | met |
+| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.105% (ss_hot) |  | 0.895% | met |
+| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.2% (tt sample 7) |  | 0.8% | met |
+| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.242% (tt sample 19) |  | 0.758% | met |
 | Differential offset | ≥ -60 and ≤ 60 mV | 0.0504 mV (ss_cold) | 0.0538 mV (ss_cold) |  | 59.9 mV | met |
-| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | -33.5 mV (tt, 3 sigma of 20 samples) |  | 26.5 mV | met |
+| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | -21.6 mV (tt, 3 sigma of 20 samples) |  | 38.4 mV | met |
 | Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 5.97 mW (tt) |  | 0.531 mW | met |
-| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.11 mW (tt sample 5) |  | 0.385 mW | met |
-| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 464 e (ss_hot) | 485 e (ss_hot) | 336 e | met |
-| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 464 e (ss_hot) | 485 e (ss_hot) | 35.9 e | met, stretch |
-| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1032 e (ss_hot) | 1075 e (ss_hot) | -532 e | missed, stretch |
-| Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 31.9 e (ff_hot) |  | 118 e | met |
-| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 34.3 e (ff_hot) |  | 116 e | met |
+| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.1 mW (tt sample 5) |  | 0.403 mW | met |
+| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 460 e (ss_hot) | 480 e (ss_hot) | 340 e | met |
+| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 460 e (ss_hot) | 480 e (ss_hot) | 40.3 e | met, stretch |
+| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1030 e (ss_hot) | 1072 e (ss_hot) | -530 e | missed, stretch |
+| Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 34.9 e (ff_cold) |  | 115 e | met |
+| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 33.3 e (ss_cold) |  | 117 e | met |
 | Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 65.8 deg (ss_hot) | 63.4 deg (ss_hot) |  | 8.35 deg | met |
 | Phase margin, replica | ≥ 55 deg | 75.3 deg (ff_hot) | 73.8 deg (ff_hot) |  | 18.8 deg | met |
 | Phase margin, shaper1 (both instances) | ≥ 55 deg | 87.7 deg (ff_cold) | 88.9 deg (ff_cold) |  | 33.9 deg | met |
@@ -55,17 +55,17 @@ The margin is the extracted figure's distance to the limit, and for the model's 
 | Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 68.7 deg (ff_cold) |  | 13.7 deg | met |
 | Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ff_cold) | 100.0% (ff_cold) |  | 5% | met |
 | Ready time after power-up | ≤ 1000 us | 300 us (ss_cold) | 300 us (ss_cold) |  | 700 us | met |
-| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.79% (ss_cold) | 1.21% | met |
-| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.14% (ss_cold) | 0.858% | met |
+| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.8% (ss_cold) | 1.2% | met |
+| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.18% (ss_cold) | 0.817% | met |
 | Model testbench failures | ≤ 0 |  |  | 0 (tt) | 0 | met |
 | Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC |  |  | 5.27 mV/fC (ff_cold) | 0.484 mV/fC | met |
-| Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.1 mV/fC (ff_cold) | 1.92 mV/fC | met |
-| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.0799% (tt) |  | 0.92% | met, stretch |
-| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.269% (ff_hot) |  | 0.731% | met, stretch |
-| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0222% (ff_cold) | 0.0045% (ff_cold) | 0.978% | met |
-| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0585% (ss_hot) | 0.0062% (ss_hot) | 0.942% | met |
+| Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.1 mV/fC (ff_cold) | 1.91 mV/fC | met |
+| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.0879% (tt) |  | 0.912% | met, stretch |
+| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.268% (ff_hot) |  | 0.732% | met, stretch |
+| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0237% (ff_cold) |  | 0.976% | met |
+| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0591% (ss_hot) |  | 0.941% | met |
 
-Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain and peaking time are at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin (78.2 ns against 80.5 ns), because the trim has reached code 0 there. The gain ratio follows (3.915 at ss_cold): the low range rises more slowly, so its gain reads about 2% lower at 10 pF than at 5 pF. The power rows hold at typical alone, where every one of the 20 mismatch samples draws 6.11 mW or less. The fast corners draw up to 7.75 mW.
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain and peaking time are at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin (78.2 ns against 80.5 ns), because the trim has reached code 0 there. The gain ratio follows (3.917 at ss_cold): the low range rises more slowly, so its gain reads about 2% lower at 10 pF than at 5 pF. The power rows hold at typical alone, where every one of the 20 mismatch samples draws 6.10 mW or less. The fast corners draw up to 7.75 mW.
 
 The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
 
