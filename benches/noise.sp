@@ -26,25 +26,7 @@ alterparam q2=0
 * vectors, and the loop would put the first range's save ahead of the second
 * range's noise.
 foreach highrange 0 1
-  if $highrange eq 1
-    set rangename = high
-  else
-    set rangename = low
-  end
-  alterparam rstart=$highrange
-  reset
-
-  * gain per electron
-  tran 0.5n 2.4u 0 2n
-  let wave = v(outp) - v(outn)
-  let pulse_at = 2u
-  let pulse_end = 2.4u
-  source benches/pulse.ngc
-  let volts_per_electron = pl_amp*1.602176634e-19/2f
-
-  * Carry the gain in a variable, because the vector stays in the transient's
-  * plot once the operating point and noise analyses add theirs.
-  set gain = $&volts_per_electron
+  source benches/electron.ngc
   echo "noise: $rangename range, $gain V per electron"
 
   * integrated output noise

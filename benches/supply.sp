@@ -20,22 +20,8 @@ alterparam q1=2f
 alterparam q2=0
 
 foreach highrange 0 1
-  if $highrange eq 1
-    set rangename = high
-  else
-    set rangename = low
-  end
-  alterparam rstart=$highrange
-  reset
-
-  * gain per electron
-  tran 0.5n 2.4u 0 2n
-  let wave = v(outp) - v(outn)
-  let pulse_at = 2u
-  let pulse_end = 2.4u
-  source benches/pulse.ngc
-  let volts_per_electron = pl_amp*1.602176634e-19/2f
-  set sp_gain = $&volts_per_electron
+  source benches/electron.ngc
+  set sp_gain = $gain
   echo "supply: $rangename range, $sp_gain V per electron"
 
   * transfer from the supply
