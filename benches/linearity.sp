@@ -4,11 +4,12 @@
 .include ../spice/core.spice
 .include ../spice/shaper1.spice
 .include ../spice/shaper2.spice
+.include ../spice/disc.spice
 .include ../spice/pavcsa.spice
 .include stimulus.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-xdut vdd 0 in range tp0 tp1 tp2 outp outn pavcsa
+xdut vdd 0 in range tp0 tp1 tp2 th0 th1 th2 th3 th4 th5 th6 th7 en outp outn hit pavcsa
 
 .control
 save v(outp) v(outn)
