@@ -14,7 +14,7 @@
 
 * supply and bias
 vsup vdd 0 {vdd}
-xref vdd 0 ibc ib1 ib1q ib2 vcm reference
+xref vdd 0 ibc ib1 ib1q ib2 vcm vbg ibd reference
 
 * Range pin. The first two changes come 5 us after a pulse, so every tail has
 * died away, and the last two 2.5 us after one, for the charge that the CSA's

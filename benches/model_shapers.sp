@@ -14,7 +14,7 @@
 
 * supply, bias and the core's 20 uA diode
 vsup vdd 0 {vdd}
-xref vdd 0 ibc ib1 ib1q ib2 vcm reference
+xref vdd 0 ibc ib1 ib1q ib2 vcm vbg ibd reference
 xbc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Both shaper1 instances drive shaper2 as in the channel. Each input sees the
@@ -37,7 +37,7 @@ cloadn outn 0 2p
 * A second shaper2 on its own reference, for its own noise. Its inputs follow
 * the shaper1 outputs through a 1000 s filter, so they sit at the same levels
 * and carry none of the shaper1 noise inside the analysed band.
-xrefq vdd 0 ibcq ib1x ib1qx ib2q vcmq reference
+xrefq vdd 0 ibcq ib1x ib1qx ib2q vcmq vbgq ibdq reference
 xbcq ibcq ibcq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xpib1x ib1x ib1x 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xpib1qx ib1qx ib1qx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6

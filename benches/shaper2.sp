@@ -9,7 +9,7 @@
 
 * supply, bias and the core's 20 uA diode
 vsup vdd 0 {vdd}
-xref vdd 0 ibc ib1 ib1q ib2 vcm reference
+xref vdd 0 ibc ib1 ib1q ib2 vcm vbg ibd reference
 xbc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * Both shaper1 instances drive shaper2 as in the channel. Each input sees the

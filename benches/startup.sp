@@ -8,7 +8,7 @@
 vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
 
 * Place the reference
-x1 vdd 0 ibc ib1 ib1q ib2 vcm reference
+x1 vdd 0 ibc ib1 ib1q ib2 vcm vbg ibd reference
 
 * Load the bias pins
 vsense ibc ibc_load 0

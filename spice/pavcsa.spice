@@ -3,7 +3,7 @@
 * every loop pair left open, for the loop testbench
 .subckt pavcsa_open vdd vss in range tp0 tp1 tp2 outp outn csa_a csa_f rep_a rep_f s1_a s1_f s1q_a s1q_f
 + outp_f outn_f cmfb_a cmfb_f
-xref vdd vss ibc ib1 ib1q ib2 vcm reference
+xref vdd vss ibc ib1 ib1q ib2 vcm vbg ibd reference
 xcore vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range core
 xs1 vdd vss ib1 pz s1_a s1_f tp0 tp1 tp2 shaper1
 xs1q vdd vss ib1q pzq s1q_a s1q_f tp0 tp1 tp2 shaper1

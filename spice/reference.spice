@@ -79,9 +79,9 @@ xpibd_cas ibd tap ibd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 
 * Amplifier
 * The 1:8 side drives the diode of the load mirror, so a rise of ptat_top over
 * emitter_a raises bg_a and cuts the current.
-xnin_b load_diode ptat_top tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ weak inversion, large area for offset
-xnin_a bg_a emitter_a tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches xnin_b
-xpload load_diode load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ half unit at 0.5 uA, so bg_a rests at the gate level of the core
+xnin_b load_diode ptat_top tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ weak inversion, large area because vbg sees 10 times its offset
+xnin_a bg_a emitter_a tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches xnin_b
+xpload load_diode load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ core density at 0.5 uA, so bg_a rests at the gate level of the core
 xpload_out bg_a load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matches xpload
 xntail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat for the pair's sources at ss_cold
 xntail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xntail
