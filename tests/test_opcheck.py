@@ -25,6 +25,24 @@ class OperatingPoint(unittest.TestCase):
         self.assertTrue(has_error(text, "operating point"))
         self.assertNotIn("Transient op finished", text)
 
+    def test_bandgap_at_rest_passes(self):
+        print("opcheck: bandgap divider at 1.2 V", flush=True)
+        text = run_deck("opcheck_bandgap_rest.sp")
+        self.assertEqual(errors(text), [])
+        self.assertAlmostEqual(value(text, "op_vbg"), 1.2, delta=1e-4)
+        self.assertAlmostEqual(value(text, "op_supply_ua"), 7.2, delta=1e-3)
+
+    def test_bandgap_off_fails(self):
+        print("opcheck: bandgap in its zero-current state", flush=True)
+        text = run_deck("opcheck_bandgap_off.sp")
+        self.assertTrue(has_error(text, "not the bandgap at rest"))
+
+    def test_bandgap_without_vbg_fails(self):
+        print("opcheck: bandgap mode on a deck without vbg", flush=True)
+        text = run_deck("opcheck_bandgap_novbg.sp")
+        self.assertNotEqual(errors(text), [])
+        self.assertEqual(len([line for line in text.splitlines() if line.startswith("op_vbg =")]), 0)
+
 
 if __name__ == "__main__":
     unittest.main()
