@@ -477,6 +477,40 @@ Power spread under mismatch
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
 
+Bandgap mirror at its edge at 1.7 V
+  The bandgap's first mirror units were pfet_01v8_lvt at W=2, L=8. At ss_cold
+  the core gates sat at 0.745 V, so xpibd kept 0.16 V across it and ibd gave
+  1.21 uA against about 1.5 uA. At ff_hot xpout, which has only vdd minus vbg
+  across it, sat near the edge of saturation, and vbg drifted by 0.52% from
+  -20 to 70 C. Every mirror unit is now W=16, L=8 in weak inversion, with the
+  amplifier's loads and xptail at the same density, and the ibd cascode's gate
+  tap one unit above the output emitter. xpibd then keeps 0.24 V at ss_cold and
+  the drift is 0.12 to 0.14% at the five corners (bandgap testbench, schematic
+  reference).
+
+Bandgap voltage spread under mismatch
+  With an input pair of nfet_01v8_lvt at W=8, L=2 the 20 mismatch samples at
+  tt gave vbg from 1.200 to 1.291 V (sigma 25.4 mV), because vbg sees the
+  amplifier's offset multiplied by about 10. The pair is now W=32, L=4, which
+  gives 1.208 to 1.258 V (sigma 14.5 mV). Loads of W=16, L=16 as well gave
+  13.0 mV but put the load mirror's pole near the crossover (pm_bandgap 35.6
+  degrees), so they were not kept. Each group below had mismatch while every
+  other bandgap device had mult=1e12 (bandgap testbench, tt, 20 samples).
+
+  ==================================================  ===========
+  Devices with mismatch                               vbg sigma
+  ==================================================  ===========
+  all                                                 14.5 mV
+  PMOS mirror units (xpcore_a, xpcore_b, xpout)       7.7 mV
+  input pair (xnin_a, xnin_b)                         7.3 mV
+  load mirror (xpload, xpload_out)                    5.9 mV
+  pnp devices                                         0.7 mV
+  ==================================================  ===========
+
+  The mirror units and the loads, which are in weak inversion for headroom at
+  1.7 V, are the levers left. Larger units need more compensation to keep the
+  load mirror's pole away from the crossover.
+
 Layout
 ------
 

@@ -11,6 +11,18 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
    5-10 pF                          [ reference ] --> bias currents
 ```
 
+The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap --schematic` at the five corners on commit c3cd849, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
+
+| Corner | vbg | Drift | ibd | Supply current | Phase margin | Start time |
+|---|---|---|---|---|---|---|
+| tt | 1.232 V | 0.13% | 1.99 uA | 6.77 uA | 66.1 deg | 1.7 us |
+| ss_cold | 1.231 V | 0.12% | 1.51 uA | 5.21 uA | 65.8 deg | 3.1 us |
+| ss_hot | 1.231 V | 0.12% | 1.98 uA | 6.71 uA | 65.4 deg | 2.7 us |
+| ff_cold | 1.229 V | 0.14% | 1.97 uA | 6.79 uA | 67.2 deg | 0.8 us |
+| ff_hot | 1.229 V | 0.12% | 2.57 uA | 8.62 uA | 66.8 deg | 0.2 us |
+
+Over 20 mismatch samples at tt vbg spans 1.208 to 1.258 V (sigma 14.5 mV), and the supply current 6.56 to 7.08 uA. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, stays off after both ramps at four corners and after the fast ramp at ff_hot.
+
 ## Results
 
 Three sources give the figures below, each worst over the five corners and over the 20 mismatch samples where the row has them.
