@@ -52,8 +52,8 @@ xbandgap vdd vss vbg ibd bandgap
 * PTAT core
 * The amplifier holds the 1x emitter and the top of the ptat resistor at one
 * level, so the resistor carries the VT ln 8 of the 1:8 pair, about 1 uA.
-xpcore_a emitter_a bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ unit, 1 uA, wide for a small vdsat at ss_cold and 1.7 V
-xpcore_b ptat_top bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ unit, matches xpcore_a
+xpcore_a emitter_a bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ unit, 1 uA, weak inversion for room at ss_cold and 1.7 V, large for matching
+xpcore_b ptat_top bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ unit, matches xpcore_a
 xqa vss vss emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 1x, centre of the 3x3 array
 xrptat ptat_top emitter_b vss sky130_fd_pr__res_high_po w=0.69 l=114 $ three 38 um units, sets 1 uA
 xqb1 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 8x, ring around xqa
@@ -66,27 +66,27 @@ xqb7 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb8 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Output branch
-xpout vbg bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ unit copy of the core current
+xpout vbg bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ unit copy of the core current
 xrout vbg tap vss sky130_fd_pr__res_high_po w=0.69 l=1140 $ 30 units, with xrtap 31/3 of xrptat for the flattest vbg about 27 C
 xrtap tap emitter_out vss sky130_fd_pr__res_high_po w=0.69 l=38 $ one unit, puts tap about 20 mV over the emitter for the ibd cascode
 xqout vss vss emitter_out sky130_fd_pr__pnp_05v5_W3p40L3p40 $ matches xqa
 xcvbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, pole near 150 kHz with the 0.55 MOhm source
 
 * Bias output, PTAT
-xpibd ibd_mid bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ two units, 2 uA
-xpibd_cas ibd tap ibd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ cascode, gate on tap leaves xpibd about 0.3 V
+xpibd ibd_mid bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ two units, 2 uA
+xpibd_cas ibd tap ibd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ cascode, gate on tap leaves xpibd 0.24 V or more
 
 * Amplifier
 * The 1:8 side drives the diode of the load mirror, so a rise of ptat_top over
 * emitter_a raises bg_a and cuts the current.
-xnin_b load_diode ptat_top tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ weak inversion, large area because vbg sees 10 times its offset
-xnin_a bg_a emitter_a tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches xnin_b
-xpload load_diode load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ core density at 0.5 uA, so bg_a rests at the gate level of the core
-xpload_out bg_a load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ matches xpload
+xnin_b load_diode ptat_top tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ weak inversion, large because vbg sees 10 times its offset
+xnin_a bg_a emitter_a tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches xnin_b
+xpload load_diode load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ core density at 0.5 uA, so bg_a rests at the gate level of the core
+xpload_out bg_a load_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matches xpload
 xntail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat for the pair's sources at ss_cold
 xntail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xntail
-xptail tail_gate bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ half unit, 0.5 uA
-xcomp bg_a vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, dominant pole
+xptail tail_gate bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ half unit, 0.5 uA
+xcomp bg_a vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.3 pF, dominant pole
 
 * Start the core
 * With vbg low, the weak pull-up holds sense high and xnkick pulls the mirror
