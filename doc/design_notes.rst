@@ -484,18 +484,28 @@ Bandgap mirror at its edge at 1.7 V
   across it, sat near the edge of saturation, and vbg drifted by 0.52% from
   -20 to 70 C. Every mirror unit is now W=16, L=8 in weak inversion, with the
   amplifier's loads and xptail at the same density, and the ibd cascode's gate
-  tap one unit above the output emitter. xpibd then keeps 0.24 V at ss_cold and
-  the drift is 0.12 to 0.14% at the five corners (bandgap testbench, schematic
-  reference).
+  tap one unit above the output emitter. xpibd then kept 0.24 V at ss_cold and
+  the drift was 0.12 to 0.14% at the five corners (bandgap testbench, which
+  simulates the reference from its netlist). The larger units of the next
+  entry keep both figures.
 
 Bandgap voltage spread under mismatch
   With an input pair of nfet_01v8_lvt at W=8, L=2 the 20 mismatch samples at
   tt gave vbg from 1.200 to 1.291 V (sigma 25.4 mV), because vbg sees the
-  amplifier's offset multiplied by about 10. The pair is now W=32, L=4, which
-  gives 1.208 to 1.258 V (sigma 14.5 mV). Loads of W=16, L=16 as well gave
-  13.0 mV but put the load mirror's pole near the crossover (pm_bandgap 35.6
-  degrees), so they were not kept. Each group below had mismatch while every
-  other bandgap device had mult=1e12 (bandgap testbench, tt, 20 samples).
+  amplifier's offset multiplied by about 10. The attempts, each with the
+  bandgap testbench at tt over 20 samples:
+
+  1. Input pair W=32, L=4: 1.208 to 1.258 V (sigma 14.5 mV), pm_bandgap 66.1
+     degrees.
+  2. Loads of W=16, L=16 as well: sigma 13.0 mV, but the load mirror's pole
+     came near the crossover and pm_bandgap fell to 35.6 degrees. Not kept.
+  3. Every mirror unit W=32, L=16, the loads and xptail W=16, L=16, the input
+     pair W=64, L=8 and the compensation capacitor xcomp 3.3 pF instead of
+     0.8 pF, kept: 1.219 to 1.247 V (sigma 7.5 mV), pm_bandgap 65.9 degrees or
+     more at the five corners, crossover near 90 kHz.
+
+  The shares below were taken on attempt 1, with mismatch in one group while
+  every other bandgap device had mult=1e12.
 
   ==================================================  ===========
   Devices with mismatch                               vbg sigma
@@ -507,9 +517,8 @@ Bandgap voltage spread under mismatch
   pnp devices                                         0.7 mV
   ==================================================  ===========
 
-  The mirror units and the loads, which are in weak inversion for headroom at
-  1.7 V, are the levers left. Larger units need more compensation to keep the
-  load mirror's pole away from the crossover.
+  The mirror units and the loads stay in weak inversion for room at 1.7 V, so
+  only their area lowers their share.
 
 Layout
 ------

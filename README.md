@@ -11,17 +11,17 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
    5-10 pF                          [ reference ] --> bias currents
 ```
 
-The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap --schematic` at the five corners on commit c3cd849, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
+The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap --schematic` at the five corners on commit 2e97c3b, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
 
 | Corner | vbg | Drift | ibd | Supply current | Phase margin | Start time |
 |---|---|---|---|---|---|---|
-| tt | 1.232 V | 0.13% | 1.99 uA | 6.77 uA | 66.1 deg | 1.7 us |
-| ss_cold | 1.231 V | 0.12% | 1.51 uA | 5.21 uA | 65.8 deg | 3.1 us |
-| ss_hot | 1.231 V | 0.12% | 1.98 uA | 6.71 uA | 65.4 deg | 2.7 us |
-| ff_cold | 1.229 V | 0.14% | 1.97 uA | 6.79 uA | 67.2 deg | 0.8 us |
-| ff_hot | 1.229 V | 0.12% | 2.57 uA | 8.62 uA | 66.8 deg | 0.2 us |
+| tt | 1.232 V | 0.13% | 1.99 uA | 6.78 uA | 66.5 deg | 4.6 us |
+| ss_cold | 1.231 V | 0.12% | 1.50 uA | 5.21 uA | 66.3 deg | 8.9 us |
+| ss_hot | 1.231 V | 0.12% | 1.98 uA | 6.71 uA | 65.9 deg | 4.9 us |
+| ff_cold | 1.230 V | 0.14% | 1.97 uA | 6.79 uA | 67.6 deg | 4.2 us |
+| ff_hot | 1.229 V | 0.12% | 2.57 uA | 8.62 uA | 67.2 deg | 2.4 us |
 
-Over 20 mismatch samples at tt vbg spans 1.208 to 1.258 V (sigma 14.5 mV), and the supply current 6.56 to 7.08 uA. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, stays off after both ramps at four corners and after the fast ramp at ff_hot.
+Over 20 mismatch samples at tt vbg spans 1.219 to 1.247 V (sigma 7.5 mV), the drift 0.12 to 0.31% and the supply current 6.64 to 6.97 uA. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, stays off after both ramps at every corner.
 
 ## Results
 
@@ -120,7 +120,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, noise, supply rejection, power-up, loops, linearity, startup, shaper2, core, the model's core and shaper block runs, trim sweep), the shared stimulus, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, the model's core and shaper block runs, trim sweep), the shared stimulus, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel, its testbenches (pulse, self-checking, ENC, gain curve, pile-up) and its parameters at tt, generated by `make model-params` |
 | layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
