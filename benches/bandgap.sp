@@ -9,7 +9,7 @@ vsup vdd 0 pwl(0 {vdd*(1-ramp)} {rise} {vdd})
 
 xdut vdd 0 vbg ibd bg_a bg_f bandgap_open
 
-* Tian probe, closed at zero AC
+* Close the loop through Tian's probe at zero AC
 vloop bg_a bg_f dc 0 ac 0
 iloop 0 bg_f dc 0 ac 0
 
@@ -47,7 +47,7 @@ end
 echo "vbg_drift_pct = $drift_worst"
 reset
 
-* Operating point at the corner
+* Solve the operating point at the corner
 echo "bandgap: operating point"
 source benches/opcheck.ngc
 let vbg_v = v(vbg)
@@ -94,13 +94,13 @@ foreach rise $rises
   let stop = $rise + 200u
   tran $steps[$k] $&stop 0 $steps[$k] uic
 
-  * value at the end, against the operating point
+  * Compare the end value with the operating point
   let window = time ge (time[length(time) - 1] - 10u)
   let vbg_end = mean(v(vbg)*window)/mean(window)
   let start_pct = 100*vbg_end/$vbg_rest
   echo "start_{$name}_pct = $&start_pct"
 
-  * last time outside 1% after the supply passes 1.7 V
+  * Find the last time outside 1% after the supply reaches 1.7 V
   let t_supply = vecmin(time + (v(vdd) lt 1.7))
   let outside = abs(v(vbg)/$vbg_rest - 1) gt 0.01
   let t_outside = vecmax(time*outside)

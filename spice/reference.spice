@@ -49,7 +49,7 @@ xbandgap vdd vss vbg ibd bandgap
 * Bandgap with its amplifier loop open between bg_a and bg_f
 .subckt bandgap_open vdd vss vbg ibd bg_a bg_f
 
-* PTAT core
+* Set the PTAT current
 * The amplifier holds the 1x emitter and the top of the ptat resistor at one
 * level, so the resistor carries the VT ln 8 of the 1:8 pair, about 1 uA.
 xpcore_a emitter_a bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ unit, 1 uA, weak inversion for room at ss_cold and 1.7 V, large for matching
@@ -65,18 +65,18 @@ xqb6 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb7 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb8 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Output branch
+* Add the PTAT drop to a third emitter
 xpout vbg bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ unit copy of the core current
 xrout vbg tap vss sky130_fd_pr__res_high_po w=0.69 l=1140 $ 30 units, with xrtap 31/3 of xrptat for the flattest vbg about 27 C
 xrtap tap emitter_out vss sky130_fd_pr__res_high_po w=0.69 l=38 $ one unit, puts tap about 20 mV over the emitter for the ibd cascode
 xqout vss vss emitter_out sky130_fd_pr__pnp_05v5_W3p40L3p40 $ matches xqa
 xcvbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, pole near 150 kHz with the 0.55 MOhm source
 
-* Bias output, PTAT
+* Mirror the PTAT bias output
 xpibd ibd_mid bg_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ two units, 2 uA
 xpibd_cas ibd tap ibd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ cascode, gate on tap leaves xpibd 0.24 V or more
 
-* Amplifier
+* Amplify the difference of the two branches
 * The 1:8 side drives the diode of the load mirror, so a rise of ptat_top over
 * emitter_a raises bg_a and cuts the current.
 xnin_b load_diode ptat_top tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ weak inversion, large because vbg sees 10 times its offset
