@@ -11,7 +11,7 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
    5-10 pF                          [ reference ] --> bias currents
 ```
 
-The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap --schematic` at the five corners on commit 2e97c3b, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
+The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap` at the five corners on commit 2e97c3b, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
 
 | Corner | vbg | Drift | ibd | Supply current | Phase margin | Start time |
 |---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The reference also holds the bandgap that the discriminator will use for its thr
 | ff_cold | 1.230 V | 0.14% | 1.97 uA | 6.79 uA | 67.6 deg | 4.2 us |
 | ff_hot | 1.229 V | 0.12% | 2.57 uA | 8.62 uA | 67.2 deg | 2.4 us |
 
-Over 20 mismatch samples at tt vbg spans 1.219 to 1.247 V (sigma 7.5 mV), the drift 0.12 to 0.31% and the supply current 6.64 to 6.97 uA. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, stays off after both ramps at every corner.
+Over 20 mismatch samples at tt vbg spans 1.219 to 1.247 V (sigma 7.5 mV), the drift 0.12 to 0.31% and the supply current 6.64 to 6.97 uA. The 8 uA limit on the supply current is taken at tt, where the discriminator's power budget is stated. The hot fast corner draws more, because the PTAT current rises with temperature and with a low resistor corner. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, reaches at most 38% of its vbg after either ramp at every corner.
 
 ## Results
 
