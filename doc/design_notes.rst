@@ -477,6 +477,49 @@ Power spread under mismatch
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
 
+Bandgap mirror at its edge at 1.7 V
+  The bandgap's first mirror units were pfet_01v8_lvt at W=2, L=8. At ss_cold
+  the core gates sat at 0.745 V, so xpibd kept 0.16 V across it and ibd gave
+  1.21 uA against about 1.5 uA. At ff_hot xpout, which has only vdd minus vbg
+  across it, sat near the edge of saturation, and vbg drifted by 0.52% from
+  -20 to 70 C. Every mirror unit is now W=16, L=8 in weak inversion, with the
+  amplifier's loads and xptail at the same density, and the ibd cascode's gate
+  tap one unit above the output emitter. xpibd then kept 0.24 V at ss_cold and
+  the drift was 0.12 to 0.14% at the five corners (bandgap testbench, which
+  simulates the reference from its netlist). The larger units of the next
+  entry keep both figures.
+
+Bandgap voltage spread under mismatch
+  With an input pair of nfet_01v8_lvt at W=8, L=2 the 20 mismatch samples at
+  tt gave vbg from 1.200 to 1.291 V (sigma 25.4 mV), because vbg sees the
+  amplifier's offset multiplied by about 10. The attempts, each with the
+  bandgap testbench at tt over 20 samples:
+
+  1. Input pair W=32, L=4: 1.208 to 1.258 V (sigma 14.5 mV), pm_bandgap 66.1
+     degrees.
+  2. Loads of W=16, L=16 as well: sigma 13.0 mV, but the load mirror's pole
+     came near the crossover and pm_bandgap fell to 35.6 degrees. Not kept.
+  3. Every mirror unit W=32, L=16, the loads and xptail W=16, L=16, the input
+     pair W=64, L=8 and the compensation capacitor xcomp 3.3 pF instead of
+     0.8 pF, kept: 1.219 to 1.247 V (sigma 7.5 mV), pm_bandgap 65.9 degrees or
+     more at the five corners, crossover near 90 kHz.
+
+  The shares below were taken on attempt 1, with mismatch in one group while
+  every other bandgap device had mult=1e12.
+
+  ==================================================  ===========
+  Devices with mismatch                               vbg sigma
+  ==================================================  ===========
+  all                                                 14.5 mV
+  PMOS mirror units (xpcore_a, xpcore_b, xpout)       7.7 mV
+  input pair (xnin_a, xnin_b)                         7.3 mV
+  load mirror (xpload, xpload_out)                    5.9 mV
+  pnp devices                                         0.7 mV
+  ==================================================  ===========
+
+  The mirror units and the loads stay in weak inversion for room at 1.7 V, so
+  only their area lowers their share.
+
 Layout
 ------
 
