@@ -44,7 +44,7 @@ foreach rng 1 0
   alterparam qhalf=0
   alterparam qfull=0
   alterparam qover=0
-  source benches/threshold.ngc
+  source benches/calibrate.ngc
   let code = th_found + 10
   let twice = 40/gain*1e-15
   let pass = 30/gain*1e-15

@@ -41,17 +41,17 @@ class Hits(unittest.TestCase):
         self.assertTrue(has_error(text, "hit width"))
 
 
-class Threshold(unittest.TestCase):
+class Calibration(unittest.TestCase):
 
     def test_known_baselines_of_both_signs(self):
-        print("threshold: baselines of +33 and -33 mV, then one below the range", flush=True)
-        text = run_deck("threshold_known.sp")
+        print("calibrate: baselines of +33 and -33 mV, then one below the range", flush=True)
+        text = run_deck("calibrate_known.sp")
         self.assertEqual(values(text, "th_found"), [56, 23, 0])
         self.assertEqual(len([line for line in errors(text) if "end of the code range" in line]), 1)
 
     def test_deck_without_hit_fails(self):
-        print("threshold: no hit in the deck", flush=True)
-        text = run_deck("threshold_nohit.sp")
+        print("calibrate: no hit in the deck", flush=True)
+        text = run_deck("calibrate_nohit.sp")
         self.assertTrue(any("hit" in line for line in errors(text)))
 
 

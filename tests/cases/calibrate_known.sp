@@ -11,7 +11,7 @@ bhit hit 0 v = {1.8*(v(slow) > 0.9)*(v(en) > 0.9)}
 .control
 foreach level 0.033 -0.033 -0.2
   alterparam base=$level
-  source benches/threshold.ngc
+  source benches/calibrate.ngc
   print th_found
 end
 .endc

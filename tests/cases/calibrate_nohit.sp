@@ -4,7 +4,7 @@ vsup vdd 0 1.8
 rquiet q 0 1k
 vquiet q 0 0
 .control
-source benches/threshold.ngc
+source benches/calibrate.ngc
 print th_found
 .endc
 .end
