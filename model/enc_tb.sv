@@ -55,7 +55,9 @@ module enc_tb;
   assign iin_low = iin * CHARGE_LOW_FC / CHARGE_HIGH_FC;
 
   // noise-free reference for gain and peaking time
-  pavcsa_model #(.STEP_NS(STEP_NS)) reference (.iin(iin), .range(range), .outp(outp), .outn(outn));
+  pavcsa_model #(.STEP_NS(STEP_NS)) reference
+    (.iin(iin), .range(range), .outp(outp), .outn(outn),
+     .th(8'd0), .en(1'b0), .hit());
 
   `include "pavcsa_bench.svh"
 
@@ -67,9 +69,11 @@ module enc_tb;
     real outn_low;
 
     pavcsa_model #(.CDET_PF(cdet_of(index)), .SEED(SEED + 2 * index), .NOISE(1), .STEP_NS(STEP_NS)) high
-      (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high));
+      (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high),
+       .th(8'd0), .en(1'b0), .hit());
     pavcsa_model #(.CDET_PF(cdet_of(index)), .SEED(SEED + 2 * index + 1), .NOISE(1), .STEP_NS(STEP_NS)) low
-      (.iin(iin_low), .range(range_low), .outp(outp_low), .outn(outn_low));
+      (.iin(iin_low), .range(range_low), .outp(outp_low), .outn(outn_low),
+       .th(8'd0), .en(1'b0), .hit());
 
     initial begin
       sum_high[index] = 0.0;

@@ -6,12 +6,16 @@ module pavcsa_model #(
   parameter real CDET_PF = 5.0,
   parameter int SEED = 1,
   parameter bit NOISE = 0,
-  parameter real STEP_NS = 0.25
+  parameter real STEP_NS = 0.25,
+  parameter real TRIP_OFFSET_MV = 0.0
 ) (
   input real iin,
   input logic range,
+  input logic [7:0] th,
+  input logic en,
   output real outp,
-  output real outn
+  output real outn,
+  output logic hit
 );
 
   `include "pavcsa_params.svh"
@@ -66,6 +70,10 @@ module pavcsa_model #(
   // The outputs follow the pin at once, and an unknown pin gives NaN without touching the state.
   assign outp = known ? CM_V + vdiff / 2.0 : not_a_number;
   assign outn = known ? CM_V - vdiff / 2.0 : not_a_number;
+
+  // discriminator on the differential output
+  pavcsa_disc #(.STEP_NS(STEP_NS), .OFFSET_MV(TRIP_OFFSET_MV)) disc
+    (.vdiff(vdiff), .known(known), .th(th), .en(en), .hit(hit));
 
   // slope of one state, one case per equation
   function automatic real rate(input int set_index, input int row, input real feedback, input real tail,
@@ -246,7 +254,7 @@ module pavcsa_model #(
     noise_charge[set_index] = $sqrt(variance_mv2) * 1.0e-3 / $sqrt(squares);
   endtask
 
-  initial begin
+  initial begin : run
     real current;
     real switch_current;
     logic sampled_range;
@@ -336,6 +344,64 @@ module pavcsa_model #(
       if (vdiff > SWING_V) vdiff = SWING_V;
       if (vdiff < -SWING_V) vdiff = -SWING_V;
     end
+  end
+
+endmodule
+
+// pavcsa discriminator model
+
+module pavcsa_disc #(
+  parameter real STEP_NS = 0.25,
+  parameter real OFFSET_MV = 0.0
+) (
+  input real vdiff,
+  input logic known,
+  input logic [7:0] th,
+  input logic en,
+  output logic hit
+);
+
+  `include "pavcsa_params.svh"
+
+  logic above = 1'b0;
+  logic delayed = 1'b0;
+  real last;
+  bit primed = 0;
+  logic [7:0] code = 8'bx;
+  real threshold = 0.0;
+
+  // An unknown pin gives an unknown hit at once, and en acts at once, without the delay.
+  assign hit = known !== 1'b1 || ^{th, en} === 1'bx ? 1'bx : en ? delayed : 1'b0;
+
+  initial
+    if (!(DISC_LSB_MV > 0.0 && DISC_HYST_MV >= 0.0 && DISC_DELAY_NS >= 0.0 && DISC_TRIP40_MV == DISC_TRIP40_MV))
+      $fatal(1, "Error: pavcsa_params.svh holds a discriminator step that is not positive, or a negative hysteresis or delay");
+
+  // The comparator follows the output while en is low, so hit is valid as soon as en rises.
+  always @(vdiff or th or known) begin
+    real level;
+    real share;
+    real wait_ns;
+    if (th !== code) begin
+      code = th;
+      threshold = (DISC_TRIP40_MV + (real'(th) - 40.0) * DISC_LSB_MV + OFFSET_MV) * 1.0e-3;
+    end
+    if (known === 1'b1 && ^code !== 1'bx) begin
+      level = above ? threshold - DISC_HYST_MV * 1.0e-3 : threshold;
+      if (above ? vdiff < level : vdiff > level) begin
+        // Place the crossing on a straight line between the last two samples, so that the
+        // delay does not come in whole steps.
+        share = primed && vdiff != last ? (level - last) / (vdiff - last) : 1.0;
+        if (share < 0.0) share = 0.0;
+        if (share > 1.0) share = 1.0;
+        above = !above;
+        wait_ns = DISC_DELAY_NS - (1.0 - share) * STEP_NS;
+        if (wait_ns < 0.0) wait_ns = 0.0;
+        delayed <= #(wait_ns) above;
+      end
+    end
+    last = vdiff;
+    primed = 1;
   end
 
 endmodule

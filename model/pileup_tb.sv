@@ -48,8 +48,12 @@ module pileup_tb;
   // scale the train to a quarter of the low range's full scale
   assign iin_low = iin * CHARGE_LOW_FC / CHARGE_HIGH_FC;
 
-  pavcsa_model #(.STEP_NS(STEP_NS)) high (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high));
-  pavcsa_model #(.STEP_NS(STEP_NS)) low (.iin(iin_low), .range(range_low), .outp(outp_low), .outn(outn_low));
+  pavcsa_model #(.STEP_NS(STEP_NS)) high
+    (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high),
+     .th(8'd0), .en(1'b0), .hit());
+  pavcsa_model #(.STEP_NS(STEP_NS)) low
+    (.iin(iin_low), .range(range_low), .outp(outp_low), .outn(outn_low),
+     .th(8'd0), .en(1'b0), .hit());
 
   // record the high channel's isolated pulse, then the low one's
   assign outp = record_low ? outp_low : outp_high;

@@ -81,10 +81,14 @@ def run(bench, **options):
 
 
 def parameters(name):
-    """The localparams of a parameter file in tests/cases, as numbers."""
+    """The localparams of a parameter file in tests/cases, as numbers. A value
+    may be plain arithmetic on numbers."""
     found = {}
     for match in re.finditer(r"localparam\s+(?:real|int)\s+(\w+)\s*=\s*([^;]+);", (CASES / name).read_text()):
-        found[match.group(1)] = float(match.group(2))
+        text = match.group(2)
+        if not re.fullmatch(r"[\d\s.eE+\-*/()]+", text):
+            raise AssertionError(f"{name}: {match.group(1)} is not a number")
+        found[match.group(1)] = float(eval(text))
     return found
 
 
@@ -290,7 +294,7 @@ class SelfCheck(unittest.TestCase):
         self.assertEqual(status, 0, text)
         self.assertEqual(errors(text), [])
         self.assertEqual(values(text, "failures"), [0])
-        self.assertEqual(text.count(", pass"), 13, text)
+        self.assertEqual(text.count(", pass"), 26, text)
 
     def test_unsettled_range_change_fails(self):
         print("model: planted bug, a range change that never settles", flush=True)
@@ -306,6 +310,21 @@ class SelfCheck(unittest.TestCase):
         self.assertGreater(value(text, "failures"), 0)
         self.assertIn("outp always a number after reset, FAIL", text)
         self.assertIn("outn always a number after reset, FAIL", text)
+
+    def test_hit_with_en_low_fails(self):
+        print("model: planted bug, hit ignores en", flush=True)
+        status, text = run("pavcsa_tb.sv", patch="model_bug_disc_enable.patch")
+        self.assertEqual(status, 0, text)
+        self.assertGreater(value(text, "failures"), 0)
+        self.assertIn("hit low while en is low, FAIL", text)
+        self.assertRegex(text, r"165 fC with en low hits 1 per pulse.*FAIL")
+
+    def test_delay_in_whole_steps_fails(self):
+        print("model: planted bug, hit delayed from the sample after the crossing", flush=True)
+        status, text = run("pavcsa_tb.sv", patch="model_bug_disc_steps.patch")
+        self.assertEqual(status, 0, text)
+        self.assertGreater(value(text, "failures"), 0)
+        self.assertRegex(text, r"delay .* ns, limits .*FAIL")
 
     def test_pulse_bench_stops_without_peak(self):
         print("model: pulse testbench on NaN outputs", flush=True)
@@ -332,6 +351,63 @@ class Parameters(unittest.TestCase):
         status, text = run("pavcsa_tb.sv", parameters="model_params_garbled.svh")
         self.assertNotEqual(status, 0)
         self.assertIn("Error: pavcsa_params.svh holds a time constant", text)
+        self.assertEqual(values(text, "failures"), [])
+
+
+class Discriminator(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        print("model: discriminator on known ramps", flush=True)
+        cls.status, cls.text = run("model_disc_tb.sv")
+        cls.p = parameters("model_params_example.svh")
+
+    def pin(self, name):
+        match = re.search(rf"^{name} = (\S+)$", self.text, re.MULTILINE)
+        self.assertIsNotNone(match, f"{name} not printed:\n{self.text}")
+        return match.group(1)
+
+    def test_trip_points(self):
+        """A ramp at 0.01 mV/ns reaches hit 0.01 mV/ns times the delay past the trip point."""
+        self.assertEqual(self.status, 0, self.text)
+        p = self.p
+        late = 0.01 * p["DISC_DELAY_NS"]
+        self.assertAlmostEqual(value(self.text, "rise40_mv"), p["DISC_TRIP40_MV"] + late, delta=0.002)
+        self.assertAlmostEqual(value(self.text, "offset_rise40_mv"), p["DISC_TRIP40_MV"] + 5.0 + late, delta=0.002)
+        trip140 = p["DISC_TRIP40_MV"] + 100 * p["DISC_LSB_MV"]
+        self.assertAlmostEqual(value(self.text, "rise140_mv"), trip140 + late, delta=0.002)
+        self.assertAlmostEqual(value(self.text, "fall140_mv"), trip140 - p["DISC_HYST_MV"] - late, delta=0.002)
+        self.assertEqual(value(self.text, "slow_rises"), 2)
+
+    def test_delay_both_edges(self):
+        print("model: delay from the crossing between samples, rising and falling", flush=True)
+        self.assertAlmostEqual(value(self.text, "rise_delay_ns"), self.p["DISC_DELAY_NS"], delta=0.002)
+        self.assertAlmostEqual(value(self.text, "fall_delay_ns"), self.p["DISC_DELAY_NS"], delta=0.002)
+
+    def test_hysteresis_holds(self):
+        self.assertEqual(value(self.text, "wobble_rises"), 1)
+
+    def test_enable(self):
+        self.assertEqual(value(self.text, "disabled_rises"), 0)
+        self.assertEqual(self.pin("disabled_hit"), "0")
+        self.assertEqual(self.pin("enabled_hit"), "1")
+
+    def test_fixed_pins(self):
+        print("model: pins and output fixed from time 0, threshold below the output", flush=True)
+        self.assertEqual(self.pin("fixed_early_hit"), "0")
+        self.assertEqual(self.pin("fixed_late_hit"), "1")
+
+    def test_unknown_pins(self):
+        for name in ("th_unknown_hit", "en_unknown_hit", "range_unknown_hit"):
+            self.assertEqual(self.pin(name), "x", name)
+        self.assertEqual(self.pin("known_again_hit"), "1")
+
+    def test_garbled_hysteresis_fails(self):
+        print("model: negative discriminator hysteresis", flush=True)
+        status, text = run("pavcsa_tb.sv", parameters="model_params_disc_garbled.svh")
+        self.assertNotEqual(status, 0)
+        self.assertIn("Error: pavcsa_params.svh holds a discriminator", text)
+        self.assertIn("negative hysteresis", text)
         self.assertEqual(values(text, "failures"), [])
 
 

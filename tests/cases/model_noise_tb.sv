@@ -21,9 +21,11 @@ module model_noise_tb;
   real outn_low;
 
   pavcsa_model #(.CDET_PF(CDET_PF), .SEED(SEED), .NOISE(1)) high
-    (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high));
+    (.iin(iin), .range(range_high), .outp(outp_high), .outn(outn_high),
+     .th(8'd0), .en(1'b0), .hit());
   pavcsa_model #(.CDET_PF(CDET_PF), .SEED(SEED + 1), .NOISE(1)) low
-    (.iin(iin), .range(range_low), .outp(outp_low), .outn(outn_low));
+    (.iin(iin), .range(range_low), .outp(outp_low), .outn(outn_low),
+     .th(8'd0), .en(1'b0), .hit());
 
   initial begin
     real sum_high;

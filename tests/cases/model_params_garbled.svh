@@ -33,3 +33,7 @@ localparam real NOISE_C_HIGH = 0.00003;
 localparam real NOISE_A_LOW = 0.01;
 localparam real NOISE_B_LOW = 0.005;
 localparam real NOISE_C_LOW = 0.0005;
+localparam real DISC_TRIP40_MV = 1.3;
+localparam real DISC_LSB_MV = 1.9;
+localparam real DISC_HYST_MV = 3.2;
+localparam real DISC_DELAY_NS = 6.5;

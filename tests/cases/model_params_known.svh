@@ -34,3 +34,7 @@ localparam real NOISE_C_HIGH = 0.00003;
 localparam real NOISE_A_LOW = 0.01;
 localparam real NOISE_B_LOW = 0.005;
 localparam real NOISE_C_LOW = 0.0005;
+localparam real DISC_TRIP40_MV = 0.0;
+localparam real DISC_LSB_MV = 2.0;
+localparam real DISC_HYST_MV = 3.0;
+localparam real DISC_DELAY_NS = 5.0;

@@ -12,7 +12,9 @@ module model_residual_tb;
   real outp;
   real outn;
 
-  pavcsa_model #(.STEP_NS(STEP_NS)) channel (.iin(iin), .range(range), .outp(outp), .outn(outn));
+  pavcsa_model #(.STEP_NS(STEP_NS)) channel
+    (.iin(iin), .range(range), .outp(outp), .outn(outn),
+     .th(8'd0), .en(1'b0), .hit());
 
   `include "pavcsa_bench.svh"
 
