@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ELECTRON = 1.602176634e-19
 
 # Files whose subcircuits signoff supplies in $SIGNOFF_NETLIST
-CELL_FILES = {"inv.spice", "reference.spice", "core.spice", "shaper1.spice", "shaper2.spice"}
+CELL_FILES = {"inv.spice", "reference.spice", "core.spice", "shaper1.spice", "shaper2.spice", "disc.spice"}
 
 # Pulses and range changes of the core testbench. Each change is made once 5 us
 # after a pulse and once 2.5 us after one, with the pulse's start and range.
@@ -212,6 +212,28 @@ def quadratic(points):
     return np.linalg.solve(np.vstack([np.ones(3), x, x**2]).T, y)
 
 
+# ---- discriminator
+
+def disc_parameters(found):
+    """Trip point at code 40, step per code, hysteresis and delay of the
+    discriminator from its block run's rising trip points at codes 40 and 140,
+    its falling trip point at code 140 and its delay, in mV and ns."""
+    trip40, trip140, fall140, delay = need(
+        found, ["disc_trip40_mv", "disc_trip140_mv", "disc_fall140_mv", "disc_delay_ns"],
+        "the discriminator testbench")
+    step = (trip140 - trip40)/100
+    hysteresis = trip140 - fall140
+    if not all(math.isfinite(value) for value in (trip40, trip140, fall140, delay)):
+        raise BenchError("the discriminator testbench printed a figure that is not a number")
+    if step <= 0:
+        raise BenchError("the discriminator's trip point does not rise with its code")
+    if hysteresis < 0:
+        raise BenchError("the discriminator falls back above the point where it rises")
+    if delay <= 0:
+        raise BenchError("the discriminator's hit comes before its input crosses the threshold")
+    return {"DISC_TRIP40_MV": trip40, "DISC_LSB_MV": step, "DISC_HYST_MV": hysteresis, "DISC_DELAY_NS": delay}
+
+
 # ---- ngspice and Icarus runs
 
 def figures(text):
@@ -302,8 +324,10 @@ def block_parameters(folder, header, netlist, code):
     core_text = run_ngspice(folder, "model_core", prepare_deck(ROOT/"benches"/"model_core.sp", header, netlist, code))
     shapers_text = run_ngspice(folder, "model_shapers",
                                prepare_deck(ROOT/"benches"/"model_shapers.sp", header, netlist, code))
+    disc_text = run_ngspice(folder, "model_disc", prepare_deck(ROOT/"benches"/"model_disc.sp", header, netlist))
     core = figures(core_text)
     shapers = figures(shapers_text)
+    disc = disc_parameters(figures(disc_text))
     rest = dict(zip(("high", "low"), need(core, ["rest_s1_diff_r1", "rest_s1_diff_r0"], "the core testbench")))
     gain2, fn, zeta, lag2, misfit, offset_mv, cm, swing = need(
         shapers, ["s2_gain", "s2_fn_mhz", "s2_zeta", "s2_lag_ns", "s2_misfit_pct", "s2_offset_mv", "cm_v",
@@ -362,6 +386,7 @@ def block_parameters(folder, header, netlist, code):
         "CM_V": cm, "SWING_V": swing,
         "NOISE_A_HIGH": noise["high"][0], "NOISE_B_HIGH": noise["high"][1], "NOISE_C_HIGH": noise["high"][2],
         "NOISE_A_LOW": noise["low"][0], "NOISE_B_LOW": noise["low"][1], "NOISE_C_LOW": noise["low"][2],
+        **disc,
     }, misfit
 
 
@@ -385,6 +410,10 @@ COMMENTS = {
     "CM_V": "output common mode",
     "SWING_V": "largest differential output",
     "NOISE_A_HIGH": "output noise, mV^2 = A + B Cdet + C Cdet^2 with Cdet in pF",
+    "DISC_TRIP40_MV": "discriminator trip point at code 40, rising",
+    "DISC_LSB_MV": "trip point step per code",
+    "DISC_HYST_MV": "rising less falling trip point, code 140",
+    "DISC_DELAY_NS": "threshold crossing to hit, at 8 mV/ns",
 }
 
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent/"benches")
 import model  # noqa: E402
 
 STEP = 0.1e-9
+CASES = pathlib.Path(__file__).resolve().parent/"cases"
 
 
 def lagged(time, source, tau):
@@ -176,6 +177,71 @@ class Noise(unittest.TestCase):
     def test_electrons(self):
         print("model bench: ENC of 1 mV rms at 20 mV/fC")
         self.assertAlmostEqual(model.electrons(1.0, 20.0), 1e-15/0.020/model.ELECTRON*1e-3, delta=0.5)
+
+
+class Discriminator(unittest.TestCase):
+
+    KNOWN = {"disc_trip40_mv": 1.5, "disc_fall40_mv": -1.8, "disc_trip140_mv": 211.5, "disc_fall140_mv": 208.2,
+             "disc_delay_ns": 5.0}
+
+    def test_known_figures(self):
+        print("model bench: discriminator parameters from known trip points and delay")
+        found = model.disc_parameters(self.KNOWN)
+        self.assertAlmostEqual(found["DISC_TRIP40_MV"], 1.5)
+        self.assertAlmostEqual(found["DISC_LSB_MV"], 2.1)
+        self.assertAlmostEqual(found["DISC_HYST_MV"], 3.3)
+        self.assertAlmostEqual(found["DISC_DELAY_NS"], 5.0)
+
+    def test_swapped_codes_fail(self):
+        print("model bench: trip points of the two codes swapped")
+        swapped = dict(self.KNOWN, disc_trip40_mv=211.5, disc_trip140_mv=1.5, disc_fall140_mv=-1.8)
+        with self.assertRaises(model.BenchError):
+            model.disc_parameters(swapped)
+
+    def test_swapped_edges_fail(self):
+        print("model bench: rising and falling trip points swapped")
+        with self.assertRaises(model.BenchError):
+            model.disc_parameters(dict(self.KNOWN, disc_trip140_mv=208.2, disc_fall140_mv=211.5))
+
+    def test_negative_delay_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.disc_parameters(dict(self.KNOWN, disc_delay_ns=-5.0))
+
+    def test_missing_or_garbled_figure_fails(self):
+        print("model bench: a discriminator figure missing or not a number")
+        for name in self.KNOWN:
+            if name == "disc_fall40_mv":
+                continue
+            with self.assertRaises(model.BenchError, msg=name):
+                model.disc_parameters({key: value for key, value in self.KNOWN.items() if key != name})
+            with self.assertRaises(model.BenchError, msg=name):
+                model.disc_parameters(dict(self.KNOWN, **{name: float("nan")}))
+
+    def run_deck(self, netlist):
+        """The discriminator testbench on a netlist from tests/cases, with a
+        header that stands in for signoff's at 1.8 V and 27 C."""
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder/".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+            header = folder/"header.spice"
+            header.write_text(".param vdd=1.8\n.temp 27\n")
+            text = model.prepare_deck(model.ROOT/"benches"/"model_disc.sp", header, CASES/netlist)
+            return model.figures(model.run_ngspice(folder, "model_disc", text))
+
+    def test_known_deck(self):
+        """The behavioural discriminator trips at 1.5 mV + (code - 40) x 2.1 mV,
+        with 3.3 mV of hysteresis and 5 ns of delay. The slow ramp adds 0.01 mV."""
+        print("model bench: discriminator testbench on a known behavioural discriminator")
+        found = model.disc_parameters(self.run_deck("disc_known.spice"))
+        self.assertAlmostEqual(found["DISC_TRIP40_MV"], 1.51, delta=0.02)
+        self.assertAlmostEqual(found["DISC_LSB_MV"], 2.1, delta=0.001)
+        self.assertAlmostEqual(found["DISC_HYST_MV"], 3.3, delta=0.03)
+        self.assertAlmostEqual(found["DISC_DELAY_NS"], 5.0, delta=0.05)
+
+    def test_stuck_deck_fails(self):
+        print("model bench: discriminator testbench on a hit that never rises")
+        with self.assertRaises(model.BenchError):
+            self.run_deck("disc_stuck.spice")
 
 
 class Files(unittest.TestCase):
