@@ -60,7 +60,7 @@ model-params: build
 	cp build/model-params/spec/model/tt/pavcsa_params.svh model/params_tt.svh
 
 # long records of the model, written to doc/records whatever they show
-RECORDS := enc gain pileup
+RECORDS := enc gain pileup hits
 
 records: build
 	mkdir -p build/records doc/records

@@ -411,6 +411,127 @@ class Discriminator(unittest.TestCase):
         self.assertEqual(values(text, "failures"), [])
 
 
+def garwood(count, upper):
+    """Exact 95% bound of a Poisson mean from one count, by bisection on the
+    cumulative distribution."""
+    def at_most(n, mean):
+        if mean <= 0:
+            return 1.0
+        return sum(math.exp(-mean + k * math.log(mean) - math.lgamma(k + 1)) for k in range(n + 1))
+    if not upper and count == 0:
+        return 0.0
+    low, high = 0.0, count + 10 * math.sqrt(count + 1) + 10
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (at_most(count, middle) > 0.025) if upper else (at_most(count - 1, middle) > 0.975):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+class HitRecord(unittest.TestCase):
+    """Noise hit-rate record on the CR-RC^2 known answer, whose white charge noise
+    has S(w) in proportion to 1/(1 + (w tau)^2)^3. Then the integral of w^2 S over
+    that of S is 1/(3 tau^2), so Rice's nu0 is 1/(2 pi sqrt(3) tau), 2.6254 MHz at
+    tau = 35 ns."""
+
+    NU0_MHZ = 1e3 / (2 * math.pi * math.sqrt(3) * 35.0)
+
+    @classmethod
+    def setUpClass(cls):
+        print("model: hit-rate record, 2 ms on the CR-RC^2 known answer", flush=True)
+        cls.status, cls.text = run("hits_tb.sv", parameters="model_params_known.svh",
+                                   overrides=[("RECORD_NS", 2.0e6)], timeout=300)
+        cls.p = parameters("model_params_known.svh")
+        cls.rows = [line.split() for line in cls.text.splitlines() if re.match(r"(high|low) \d\.\d ", line)]
+
+    def sigma(self, suffix):
+        p = self.p
+        return math.sqrt(p[f"NOISE_A_{suffix}"] + 10 * p[f"NOISE_B_{suffix}"] + 100 * p[f"NOISE_C_{suffix}"])
+
+    def test_rice_rate(self):
+        self.assertEqual(self.status, 0, self.text)
+        self.assertEqual(errors(self.text), [])
+        found = re.findall(r"(high|low) range, rms (\S+) mV, Rice's nu0 (\S+) MHz at the 4.0 ns step and (\S+) MHz",
+                           self.text)
+        self.assertEqual([name for name, *_ in found], ["high", "low"], self.text)
+        for name, rms, coarse, fine in found:
+            self.assertAlmostEqual(float(rms) / self.sigma(name.upper()), 1.0, delta=1e-3, msg=name)
+            self.assertAlmostEqual(float(fine) / self.NU0_MHZ, 1.0, delta=0.003, msg=name)
+            self.assertAlmostEqual(float(coarse) / self.NU0_MHZ, 1.0, delta=0.01, msg=name)
+
+    def test_record_rms(self):
+        found = re.findall(r"(high|low) range, record rms (\S+) mV against (\S+) mV", self.text)
+        self.assertEqual(len(found), 2, self.text)
+        for name, measured, formula in found:
+            self.assertAlmostEqual(float(measured) / float(formula), 1.0, delta=0.05, msg=name)
+
+    def test_levels(self):
+        print("model: thresholds at 3 to 6 times the rms above the baseline", flush=True)
+        self.assertEqual(len(self.rows), 14, self.text)
+        for row in self.rows:
+            suffix = row[0].upper()
+            level = float(row[1])
+            expected = self.p[f"BASE_{suffix}_MV"] + level * self.sigma(suffix)
+            self.assertAlmostEqual(float(row[2]), expected, delta=1e-3, msg=row)
+        self.assertEqual([float(row[1]) for row in self.rows[:7]], [3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0])
+
+    def test_counts_against_rice(self):
+        """Rice's count over 2 ms, and the record's counts inside 99.9% of a Poisson
+        count where it expects 20 or more."""
+        for row in self.rows:
+            level = float(row[1])
+            count = int(row[4])
+            rice = float(row[5])
+            self.assertAlmostEqual(rice / (self.NU0_MHZ * 1e6 * math.exp(-level ** 2 / 2) * 2e-3), 1.0, delta=0.01,
+                                   msg=row)
+            if rice >= 20:
+                self.assertLess(abs(count - rice), 3.3 * math.sqrt(rice), msg=row)
+                self.assertIn(row[10], ("agrees", "differs"), msg=row)
+            else:
+                self.assertEqual(row[10], "too_short", msg=row)
+        for name in ("high", "low"):
+            counts = [int(row[4]) for row in self.rows if row[0] == name]
+            self.assertEqual(counts, sorted(counts, reverse=True), name)
+            self.assertGreater(counts[0], 20, name)
+
+    def test_summary(self):
+        print("model: the record names the thresholds that its length checks", flush=True)
+        for name in ("high", "low"):
+            checked = [row[1] for row in self.rows if row[0] == name and row[10] != "too_short"]
+            unchecked = [row[1] for row in self.rows if row[0] == name and row[10] == "too_short"]
+            match = re.search(rf"^hits_tb: {name} range, checked at ([\d. ]+) times the rms, too short at ([\d. ]+),",
+                              self.text, re.MULTILINE)
+            self.assertIsNotNone(match, self.text)
+            self.assertEqual(match.group(1).split(), checked)
+            self.assertEqual(match.group(2).split(), unchecked)
+
+    def test_time_high(self):
+        """hit is high for a small share of the time. A threshold below the
+        baseline, or the time taken from the wrong edges, gives nearly all of it."""
+        for row in self.rows:
+            self.assertLess(float(row[8]), 0.01, msg=row)
+        self.assertGreater(float(self.rows[0][8]), 0.0)
+
+    def test_poisson_intervals(self):
+        for count, low, high in ((0, 0.0, 3.6889), (1, 0.0253, 5.5716), (10, 4.7954, 18.3904)):
+            self.assertAlmostEqual(garwood(count, False), low, delta=1e-3)
+            self.assertAlmostEqual(garwood(count, True), high, delta=1e-3)
+        for row in self.rows:
+            count = int(row[4])
+            self.assertAlmostEqual(float(row[6]), garwood(count, False), delta=1e-3 * (1 + count), msg=row)
+            self.assertAlmostEqual(float(row[7]), garwood(count, True), delta=1e-3 * (1 + count), msg=row)
+        self.assertTrue(any(int(row[4]) == 0 for row in self.rows))
+
+    def test_garbled_parameters_fail(self):
+        print("model: hit-rate record on a negative hysteresis", flush=True)
+        status, text = run("hits_tb.sv", parameters="model_params_disc_garbled.svh", overrides=[("RECORD_NS", 1.0e5)])
+        self.assertNotEqual(status, 0)
+        self.assertIn("Error: pavcsa_params.svh holds a discriminator", text)
+        self.assertFalse(re.search(r"^(high|low) \d\.\d ", text, re.MULTILINE))
+
+
 class Noise(unittest.TestCase):
 
     def test_output_rms(self):

@@ -1,5 +1,7 @@
 // Hand-written test input: a known answer. With 1 ps rise and lag, no pole-zero residue,
 // zeta = 1 and S1_DECAY_NS = 1/wn = 35 ns, the channel is CR-RC^2 with tau = 35 ns.
+// The discriminator has 0.02 mV of hysteresis, a fifth of the high range's rms noise, so that its
+// hits follow every upcrossing that Rice's formula counts.
 localparam int  TRIM_CODE = 3;
 localparam real CORE_GAIN_HIGH = 1.0;
 localparam real CORE_GAIN_LOW = 4.0;
@@ -36,5 +38,5 @@ localparam real NOISE_B_LOW = 0.005;
 localparam real NOISE_C_LOW = 0.0005;
 localparam real DISC_TRIP40_MV = 0.0;
 localparam real DISC_LSB_MV = 2.0;
-localparam real DISC_HYST_MV = 3.0;
+localparam real DISC_HYST_MV = 0.02;
 localparam real DISC_DELAY_NS = 5.0;
