@@ -173,7 +173,8 @@ Using the model
 the trimmed channel for system simulation. It covers both ranges: charge gain,
 peaking time (the core's rise, shaper1's pole, shaper2's pole pair and the lags
 of both shapers), the pole-zero residue and its decay, the baseline and common
-mode, the charge that each range change injects, the output swing, and noise.
+mode, the charge that each range change injects, the output swing, noise, and
+the discriminator.
 
 ==========  =========  ==========================================================
 Port        Direction  Function
@@ -194,9 +195,9 @@ STEP_NS    0.25     time step; the step is exact for an input held over it
 
 The model includes ``pavcsa_params.svh`` from the include path. Each corner has
 its own file, written by ``benches/model.py`` from block testbenches of the core
-(with both shaper1 instances as its load), of the two shapers, and of shaper2's
-own noise, at the trim code that the channel's trim run picks. The file for tt
-is kept as ``model/params_tt.svh``. Make it again with ``make model-params``, and
+(with both shaper1 instances as its load), of the two shapers, of shaper2's own
+noise and of the discriminator, at the trim code that the channel's trim run
+picks. The file for tt is kept as ``model/params_tt.svh``. Make it again with ``make model-params``, and
 copy it to ``pavcsa_params.svh`` in a folder on your include path::
 
     iverilog -g2012 -I model -I DIR -o run.vvp model/pavcsa.sv your_tb.sv
@@ -208,6 +209,34 @@ is then right, but the output noise spectrum is not the transistors' (which has
 at shaper2's output swing (1.69 V differential at tt). The transistor channel
 may limit earlier in the CSA or in shaper1, which the model does not show. The
 model holds the code that its parameters were taken at, and has no trim pins.
+
+The discriminator (``pavcsa_disc``, placed inside ``pavcsa_model``) compares
+v(outp) - v(outn) with DISC_TRIP40_MV + (th - 40) x DISC_LSB_MV + TRIP_OFFSET_MV.
+hit rises once the output is above the threshold and falls once it is below the
+threshold less DISC_HYST_MV, in both cases DISC_DELAY_NS after the crossing. The
+crossing is placed on a straight line between the model's samples, so the delay
+does not come in whole steps. While en is 0, hit is held low and the comparator
+keeps following the output, so hit is high at once when en rises on an output
+above the threshold. An unknown th, en or range gives an unknown hit at once.
+``benches/model_disc.sp`` measures the figures on the disc's netlist at the
+run's corner: the rising trip points at codes 40 and 140 and the falling one at
+code 140 on 2 mV/us ramps, and the delay on an 8 mV/ns ramp through the trip
+point at code 50 (about 20 mV), with 10 fF on hit.
+
+==============  ==============  ===================================================
+Name            Kind            Function
+==============  ==============  ===================================================
+th[7:0]         input           threshold code, th[0] the LSB
+en              input           0 holds hit low
+hit             output          1 while the output is above the threshold; X while
+                                th, en or range is unknown
+TRIP_OFFSET_MV  parameter       added to the threshold (default 0.0), for a
+                                channel's own comparator offset
+DISC_TRIP40_MV  parameter file  rising trip point at code 40, in mV
+DISC_LSB_MV     parameter file  trip point step per code, in mV
+DISC_HYST_MV    parameter file  rising less falling trip point at code 140, in mV
+DISC_DELAY_NS   parameter file  delay from the crossing to hit, both edges, in ns
+==============  ==============  ===================================================
 
 Known limits
 ------------

@@ -550,6 +550,38 @@ Error lines that were figures
   "error", which caught the channel testbench's own error_pct figure. Only lines
   starting with "Error" or "ERROR" as a word now count.
 
+Rice's count with the wrong sign in its exponent
+  The first noise hit-rate record gave Rice's count at three times the rms as
+  2.8e5 hits in 1 ms, where the record counted 33. SystemVerilog binds a unary
+  minus tighter than ``**``, so ``-u ** 2`` is the square of -u and the exponent
+  came out as +u^2/2. It is now written ``-(u ** 2)``, and the same record (the
+  earlier tt parameters with placeholder discriminator figures, high range, 2 ns
+  step) gives 35.0 against 33 hits.
+
+Discriminators on outp - outn
+  The record's extra discriminators first watched outp - outn. The model updates
+  outp and outn one after the other in the same time step, so the difference
+  changed twice a step and passed through a value halfway between the old and
+  the new output, from which the crossing was placed. They now watch the model's
+  own differential output, which changes once a step, as the model's own
+  discriminator does. With the time above each threshold taken from hit's edges
+  instead of every step, 1 ms of record at a 2 ns step went from 35 s to 28 s.
+
+Hit-rate record too short at a 2 ns step
+  At a 2 ns step the record ran 1 ms of noise on both ranges in 28 s, so a run
+  of a few minutes would expect only about 10 hits at four times the rms. The
+  record now steps at 4 ns, which halves the run time for the same length and
+  lowers Rice's nu0 by 0.2% (3.148 against 3.155 MHz at a 0.25 ns step, high
+  range, earlier tt parameters). 24 ms of record then took 4 min 48 s and
+  expects 25 hits at four times the rms.
+
+Self-check stopped by its planted bugs
+  The self-checking testbench sizes the discriminator's pulses from the gains it
+  has just measured, and first stopped with an error when it could not measure
+  them. Both planted bugs of the self-check (the stuck NaN and the unsettled range
+  change) then ended the run instead of printing failures. It now counts a
+  failure and goes on at the nominal gains, so every later check is printed.
+
 Testbenches
 -----------
 
@@ -590,6 +622,15 @@ Trim code lost
   The first shared trim script cleared every vector before applying the chosen
   code, so alterparam received an empty value. The code is now applied before the
   vectors are cleared.
+
+Behavioural discriminator read through a divider
+  The behavioural discriminator that tests the discriminator block testbench
+  first fed its delay RC from the node between the comparator and its own 1 kOhm
+  filter. That made a divider, so the testbench read 10.0 ns of delay and 3.06 mV
+  of hysteresis where 5 ns and 3.3 mV were meant. The RC is now fed from the
+  comparator's source, and a ten times higher comparator gain keeps the positive
+  feedback from tripping it 0.13 mV early, so the testbench reads 4.98 ns,
+  3.29 mV and a trip point 0.013 mV from the intended one.
 
 Noise input refused
   The charge source has no AC magnitude, and ngspice refuses such a source as the
