@@ -477,6 +477,52 @@ Power spread under mismatch
 Without the kick device the reference stays off after a 1 ms ramp at ss, -20 C
 and 1.7 V, so the start-up circuit is needed.
 
+Discriminator
+-------------
+
+The discriminator compares the channel's differential output with a threshold
+from an 8-bit DAC. Two NMOS pairs (nfet_01v8_lvt, W/L 12/1.5 at 10 uA a side)
+share poly loads, one on inp and inn and one on the DAC's thp and thn. Each pair
+has a sink on each side and 50 kOhm of res_high_po between its sources, so the
+trip point compares like pairs. A second pair with a PMOS mirror, a PMOS output
+stage and two inverters drive hit. The DAC steers binary-weighted PMOS units of
+10 nA (vbg over a res_high_po resistor, mirrored) between two 100 kOhm output
+resistors, and the hysteresis current of 2 units is steered by hit. Figures
+are from block runs with stand-ins for the bandgap (1.2 V on vbg, 2 uA into
+ibd), schematic, at tt unless stated.
+
+DC sweeps fell onto the wrong branch
+  Every point of a DC sweep of the whole discriminator needed dynamic gmin
+  stepping, although each half (comparator with fixed thresholds, DAC alone)
+  converged directly. Inside the hysteresis band gmin stepping can settle in
+  either state, so codes 46, 47, 55, 63 and 79 read their trip points about
+  2 mV (one code) low. The cause was not found. The testbenches take every trip
+  point from a transient ramp instead (ramp_trip.ngc), which follows the state
+  of hit, and every ramp starts below the hysteresis band.
+
+DAC amplifier loop oscillated
+  The first DAC amplifier had a 1 pF Miller capacitor across the pass device
+  with 60 kOhm in series. The disc testbench read pm_dac as -33 degrees at
+  0.5 to 2.4 MHz, and a ramp that made hit switch started a large oscillation
+  of vr (0.7 to 1.5 V), which smeared the threshold by several mV. The
+  capacitor's path into vr feeds the loop forward. A 3.2 pF capacitor with
+  250 kOhm in series (a zero in the left half plane) gives 99 degrees at
+  0.52 MHz at tt.
+
+Delay far above 10 ns
+  With a full-scale pulse the input crosses the 20 mV trip point 8.5 ns after
+  the pulse starts, the preamplifier's outputs cross 3.9 ns later, and out2
+  then falls only about 10 mV/ns, so hit rises 17.8 ns after the crossing
+  (disc testbench, tt). A second-stage tail of 8 uA with smaller lvt loads
+  (W=2, L=2) left the delay unchanged, and a 100 kOhm clamp from out2 to gd
+  did not help either and was removed. The second stage is not yet fast enough.
+
+Hysteresis narrow at ss_cold
+  With 1.5 units of hysteresis current the hysteresis testbench read 2.70 to
+  2.75 mV at tt but 1.913 mV at ss_cold, under the 2 mV floor. The hysteresis
+  current is now 2 units (one W=4 finger) and the fixed offset 173 units, so the
+  threshold is still zero at code 40.
+
 Layout
 ------
 

@@ -110,21 +110,19 @@ xs6n thn th6 u6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 xs7p thp th7_b u7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs7n thn th7 u7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Offset of 173.5 units
-* With the hysteresis current's 1.5 units on thp the threshold is zero at code 40.
+* Offset of 173 units
+* With the hysteresis current's 2 units on thp the threshold is zero at code 40.
 xkt km pgate vdd vdd sky130_fd_pr__pfet_01v8 w=346 l=20 nf=173 ad=100.34 as=100.34 pd=792.34 ps=792.34
 xkb thp pgate km vdd sky130_fd_pr__pfet_01v8 w=346 l=20 nf=173 ad=100.34 as=100.34 pd=792.34 ps=792.34
-xkht khm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit
-xkhb thp pgate khm vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hysteresis of 1.5 units, steered by hit
-xht hm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 units in one finger
-xhb hu pgate hm vdd sky130_fd_pr__pfet_01v8 w=3 l=20 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Hysteresis of 2 units, steered by hit
+xht hm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units in one finger, 1.5 left 1.9 mV at ss_cold
+xhb hu pgate hm vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshp thp hit hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshn thn hit_b hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC output resistors
-* 431.5 units of 10 nA in xrc put the threshold's common mode near 0.9 V.
+* 432 units of 10 nA in xrc put the threshold's common mode near 0.9 V.
 xrop thp dac_c vss sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 100 kOhm, 1 mV a unit
 xron thn dac_c vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrc dac_c vss vss sky130_fd_pr__res_high_po w=0.35 l=158 $ 159 kOhm
