@@ -493,8 +493,7 @@ ibd), schematic, at tt unless stated.
 
 DC sweeps fell onto the wrong branch
   Every point of a DC sweep of the whole discriminator needed dynamic gmin
-  stepping, although each half (comparator with fixed thresholds, DAC alone)
-  converged directly. Inside the hysteresis band gmin stepping can settle in
+  stepping, even with itl2=500. Inside the hysteresis band gmin stepping can settle in
   either state, so codes 46, 47, 55, 63 and 79 read their trip points about
   2 mV (one code) low. The cause was not found. The testbenches take every trip
   point from a transient ramp instead (ramp_trip.ngc), which follows the state
@@ -511,11 +510,24 @@ DAC amplifier loop oscillated
 
 Delay far above 10 ns
   With a full-scale pulse the input crosses the 20 mV trip point 8.5 ns after
-  the pulse starts, the preamplifier's outputs cross 3.9 ns later, and out2
-  then falls only about 10 mV/ns, so hit rises 17.8 ns after the crossing
-  (disc testbench, tt). A second-stage tail of 8 uA with smaller lvt loads
-  (W=2, L=2) left the delay unchanged, and a 100 kOhm clamp from out2 to gd
-  did not help either and was removed. The second stage is not yet fast enough.
+  the pulse starts, the preamplifier's outputs cross 3.9 ns later, and hit
+  rises 17.8 ns after the crossing (disc testbench, tt). At rest out2 sits near
+  1.56 V, 0.6 V above the level that turns xout on, and after the crossing it
+  falls at a rate that grows with the preamplifier's output, which gains only
+  about 1.4 on a slow input. Three attempts left the delay between 17.8 and
+  20 ns at tt:
+
+  1. A second-stage tail of 8 uA (from 4 uA) with smaller lvt loads (W=2, L=2
+     from W=4, L=16), which is kept.
+  2. A res_high_po clamp from out2 to gd of 100, 50 or 30 kOhm: 17.9, 19.6 and
+     20.0 ns, with the trip point at code 50 moved to 17.6 and 16.1 mV by the
+     lower output stage gain, removed.
+  3. One or two lvt NMOS diodes between out2 and gd: 18.1 and 18.3 ns,
+     removed.
+
+  The five corners read 16.4 to 18.6 ns (worst ss_hot). The second stage needs
+  a bounded swing at full gain, or the preamplifier more gain, before this row
+  is met.
 
 Hysteresis narrow at ss_cold
   With 1.5 units of hysteresis current the hysteresis testbench read 2.70 to
