@@ -41,7 +41,7 @@ foreach t -20 0 27 50 70
   source benches/ramp_trip.ngc
   let trip_mv = 1000*$ramp_rise
   echo "disc_drift: $t C trips at $&trip_mv mV"
-  set trips = ( $trips $&trip_mv )
+  set trips = ( $trips ($&trip_mv) )
   destroy all
 end
 

@@ -36,7 +36,7 @@ foreach c 50 128 250
   let rise_mv = 1000*$ramp_rise
   let fall_mv = 1000*$ramp_fall
   echo "disc_hyst: code $c rises at $&rise_mv mV, falls at $&fall_mv mV, width $&width mV"
-  set widths = ( $widths $&width )
+  set widths = ( $widths ($&width) )
   destroy all
 end
 

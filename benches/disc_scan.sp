@@ -44,7 +44,7 @@ foreach c $codes
   source benches/ramp_trip.ngc
   let trip_mv = 1000*$ramp_rise
   echo "disc_scan: code $c trips at $&trip_mv mV"
-  set trips = ( $trips $&trip_mv )
+  set trips = ( $trips ($&trip_mv) )
   destroy all
 end
 

@@ -529,6 +529,12 @@ Delay far above 10 ns
   a bounded swing at full gain, or the preamplifier more gain, before this row
   is met.
 
+Negative trip points joined into one
+  The scan first collected its trip points in a list and built the vector with
+  compose, which read "-5.27 -3.26" as a subtraction. In 5 of 20 mismatch
+  samples (those with a negative trip point at code 40 or 41) the scan stopped
+  with too few codes. Each value now goes into the list in parentheses.
+
 Hysteresis narrow at ss_cold
   With 1.5 units of hysteresis current the hysteresis testbench read 2.70 to
   2.75 mV at tt but 1.913 mV at ss_cold, under the 2 mV floor. The hysteresis
