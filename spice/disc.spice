@@ -64,9 +64,7 @@ xmaster_b pgate pgate pmaster vdd sky130_fd_pr__pfet_01v8 w=128 l=20 nf=64 ad=37
 
 * DAC units
 * A unit is two W=2 L=20 fingers in series, 10 nA at 80 um2 for about 0.6%
-* mismatch. Fingers stay 2 um wide, because with 8 or more fingers of the 1 um
-* bin no DC sweep converged without gmin stepping. Each bit is steered to thp
-* when set and to thn when clear.
+* mismatch. Each bit is steered to thp when set and to thn when clear.
 xu0t u0m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu0b u0 pgate u0m vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu1t u1m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
