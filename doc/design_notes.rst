@@ -520,6 +520,70 @@ Bandgap voltage spread under mismatch
   The mirror units and the loads stay in weak inversion for room at 1.7 V, so
   only their area lowers their share.
 
+Discriminator
+-------------
+
+The discriminator compares the channel's differential output with a threshold
+from an 8-bit DAC. Two NMOS pairs (nfet_01v8_lvt, W/L 12/1.5 at 10 uA a side)
+share poly loads, one on inp and inn and one on the DAC's thp and thn. Each pair
+has a sink on each side and 50 kOhm of res_high_po between its sources, so the
+trip point compares like pairs. A second pair with a PMOS mirror, a PMOS output
+stage and two inverters drive hit. The DAC steers binary-weighted PMOS units of
+10 nA (vbg over a res_high_po resistor, mirrored) between two 100 kOhm output
+resistors, and the hysteresis current of 2 units is steered by hit. Figures
+are from block runs with stand-ins for the bandgap (1.2 V on vbg, 2 uA into
+ibd), schematic, at tt unless stated.
+
+DC sweeps fell onto the wrong branch
+  Every point of a DC sweep of the whole discriminator needed dynamic gmin
+  stepping, even with itl2=500. Inside the hysteresis band gmin stepping can settle in
+  either state, so codes 46, 47, 55, 63 and 79 read their trip points about
+  2 mV (one code) low. The cause was not found. The testbenches take every trip
+  point from a transient ramp instead (ramp_trip.ngc), which follows the state
+  of hit, and every ramp starts below the hysteresis band.
+
+DAC amplifier loop oscillated
+  The first DAC amplifier had a 1 pF Miller capacitor across the pass device
+  with 60 kOhm in series. The disc testbench read pm_dac as -33 degrees at
+  0.5 to 2.4 MHz, and a ramp that made hit switch started a large oscillation
+  of vr (0.7 to 1.5 V), which smeared the threshold by several mV. The
+  capacitor's path into vr feeds the loop forward. A 3.2 pF capacitor with
+  250 kOhm in series (a zero in the left half plane) gives 99 degrees at
+  0.52 MHz at tt.
+
+Delay far above 10 ns
+  With a full-scale pulse the input crosses the 20 mV trip point 8.5 ns after
+  the pulse starts, the preamplifier's outputs cross 3.9 ns later, and hit
+  rises 17.8 ns after the crossing (disc testbench, tt). At rest out2 sits near
+  1.56 V, 0.6 V above the level that turns xout on, and after the crossing it
+  falls at a rate that grows with the preamplifier's output, which gains only
+  about 1.4 on a slow input. Three attempts left the delay between 17.8 and
+  20 ns at tt:
+
+  1. A second-stage tail of 8 uA (from 4 uA) with smaller lvt loads (W=2, L=2
+     from W=4, L=16), which is kept.
+  2. A res_high_po clamp from out2 to gd of 100, 50 or 30 kOhm: 17.9, 19.6 and
+     20.0 ns, with the trip point at code 50 moved to 17.6 and 16.1 mV by the
+     lower output stage gain, removed.
+  3. One or two lvt NMOS diodes between out2 and gd: 18.1 and 18.3 ns,
+     removed.
+
+  The five corners read 16.4 to 18.6 ns (worst ss_hot). The second stage needs
+  a bounded swing at full gain, or the preamplifier more gain, before this row
+  is met.
+
+Negative trip points joined into one
+  The scan first collected its trip points in a list and built the vector with
+  compose, which read "-5.27 -3.26" as a subtraction. In 5 of 20 mismatch
+  samples (those with a negative trip point at code 40 or 41) the scan stopped
+  with too few codes. Each value now goes into the list in parentheses.
+
+Hysteresis narrow at ss_cold
+  With 1.5 units of hysteresis current the hysteresis testbench read 2.70 to
+  2.75 mV at tt but 1.913 mV at ss_cold, under the 2 mV floor. The hysteresis
+  current is now 2 units (one W=4 finger) and the fixed offset 173 units, so the
+  threshold is still zero at code 40.
+
 Layout
 ------
 
