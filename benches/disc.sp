@@ -1,5 +1,6 @@
 * discriminator delay, load, power and DAC loop
 .include ../spice/inv.spice
+.include ../spice/reference.spice
 .include ../spice/disc.spice
 .include disc_stimulus.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -11,7 +12,7 @@ vdac dac_a dac_f dc 0 ac 0
 idac 0 dac_f dc 0 ac 0
 
 .control
-save v(vd) v(hit) v(inp) v(inn) i(vacp) i(vacn) i(vsup) v(ibd) v(dac_a) v(dac_f) i(vdac)
+save v(vd) v(hit) v(inp) v(inn) i(vacp) i(vacn) i(vsup) i(vbgsup) v(ibd) v(dac_a) v(dac_f) i(vdac)
 save v(xdut.thp) v(xdut.thn)
 
 * 20 mV threshold, the input at rest
@@ -19,7 +20,7 @@ let code = 50
 source benches/threshold.ngc
 alter @vdiff[pwl] = [ 0 0 1 0 ]
 source benches/disc_opcheck.ngc
-let power_mw = 1000*@vsup[dc]*(-i(vsup))
+let power_mw = 1000*@vsup[dc]*(-i(vsup) - i(vbgsup))
 echo "power_mw = $&power_mw"
 
 * delay from the input crossing the DC trip point to hit, full-scale pulse

@@ -1,5 +1,6 @@
 * discriminator hysteresis
 .include ../spice/inv.spice
+.include ../spice/reference.spice
 .include ../spice/disc.spice
 .include disc_stimulus.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,5 +1,6 @@
 * discriminator threshold scan
 .include ../spice/inv.spice
+.include ../spice/reference.spice
 .include ../spice/disc.spice
 .include disc_stimulus.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -35,13 +36,16 @@ foreach c $codes
     set offset = $&offset
   end
 
-  * rising trip from a 1 mV/us ramp that starts below the hysteresis band
-  let from = $dac + $offset - 8m
-  let to = $dac + $offset + 2m
+  * rising trip from a 1 mV/us ramp that starts below the hysteresis band,
+  * centred on the last code's offset so the window follows a gain error
+  let from = $dac + $offset - 9m
+  let to = $dac + $offset + 4m
   set ramp_from = $&from
   set ramp_to = $&to
-  set ramp_time = 10u
+  set ramp_time = 13u
   source benches/ramp_trip.ngc
+  let offset = $ramp_rise - $dac
+  set offset = $&offset
   let trip_mv = 1000*$ramp_rise
   echo "disc_scan: code $c trips at $&trip_mv mV"
   set trips = ( $trips ($&trip_mv) )

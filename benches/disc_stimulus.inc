@@ -1,9 +1,8 @@
 * discriminator stimulus
 
-* Stand-ins for the bandgap, fed from their own rail so that i(vsup) is the disc's alone
-vstand vstand 0 {vdd}
-vbg vbg 0 1.2
-ibd vstand ibd 2u
+* bandgap on its own rail, so that i(vsup) is the disc's alone
+vbgsup vbgsup 0 {vdd}
+xbg vbgsup 0 vbg ibd bandgap
 
 * supply, enable and threshold pins
 vsup vdd 0 {vdd}

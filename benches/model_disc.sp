@@ -1,5 +1,6 @@
 * pavcsa discriminator block testbench for the model
 .include ../spice/inv.spice
+.include ../spice/reference.spice
 .include ../spice/disc.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -20,8 +21,7 @@
 
 * supply, bias and reference
 vsup vdd 0 {vdd}
-iibd vdd ibd dc 2u
-vvbg vbg 0 1.2
+xbg vdd 0 vbg ibd bandgap
 ven en 0 {vdd}
 
 * threshold pins

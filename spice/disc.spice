@@ -9,35 +9,35 @@ xnbias ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=1
 * Input pair
 * Each pair has a sink on each side and Rs between its sources, so the pair's
 * transfer is set by Rs and the trip point compares like pairs.
-xinp xa inp sa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ W/L 8 at 18 um2 for the offset budget
-xinn xb inn sb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xras sa sb vss sky130_fd_pr__res_high_po w=1 l=157 $ 50 kOhm, 0.5 V at 10 uA
+xinp xa inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ W/L 8 at 32 um2 for the offset budget and alike compression at the top codes
+xinn xb inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xras sa sb vss sky130_fd_pr__res_high_po w=2 l=314 $ 50 kOhm, 0.5 V at 10 uA, 2 um wide so both pairs keep one transfer
 xtaila sa ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 10 uA, 320 um2 because its mismatch times I Rs is offset
 xtailb sb ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Threshold pair
-xthp xb thp sc vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ copy of the input pair
-xthn xa thn sd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xrbs sc sd vss sky130_fd_pr__res_high_po w=1 l=157 $ same Rs as the input pair
+xthp xb thp sc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ copy of the input pair
+xthn xa thn sd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrbs sc sd vss sky130_fd_pr__res_high_po w=2 l=314 $ same Rs as the input pair
 xtailc sc ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 xtaild sd ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Shared loads
 * Poly loads match better than any PMOS load of this size. At the trip point
 * each carries 20 uA at every code.
-xrla vdd xa vss sky130_fd_pr__res_high_po w=3 l=340 $ 36 kOhm, 3 um wide for 0.1% matching
-xrlb vdd xb vss sky130_fd_pr__res_high_po w=3 l=340
+xrla vdd xa vss sky130_fd_pr__res_high_po w=1 l=113.3 $ 36 kOhm, 1 um wide so its own capacitance keeps the output pole fast
+xrlb vdd xb vss sky130_fd_pr__res_high_po w=1 l=113.3
 
 * Second stage
-xgain_x gd xa sg vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 32 um2, its offset divides by the preamplifier's gain of about 1.4
-xgain_y out2 xb sg vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 8 uA for the delay
-xload_d gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for room at 1.7 V, small because its gate loads out2
-xload_o out2 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgain_x gd xa sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2, its gate and the loads set the preamplifier's pole near 3 ns
+xgain_y out2 xb sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 10 uA for the delay
+xload_d gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for room at 1.7 V, L=1 for the mirror's pole, L=2 was 4 ns slower
+xload_o out2 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output stage, held low by en
 xpen vden en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout out3 out2 vden vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xload_d for the 2 uA sink
+xout out3 out2 vden vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xload_d against the 2 uA sink, so it turns on near the pair's balance
 xout_sink out3 ibd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 2 uA
 xnen out3 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_en en en_b vdd vss pavcsa_inv
@@ -52,13 +52,13 @@ xota_g dac_a vbg ota_s vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 
 xota_tail ota_s ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xota_ld ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the output above the tail at 1.7 V
 xota_lo dac_a ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass vr dac_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.64 uA into xrref
-xcopy nref dac_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrref vr vss vss sky130_fd_pr__res_high_po w=0.35 l=1866 $ 1.875 MOhm, 18.75 times xrop
+xpass vr dac_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 0.64 uA into xrref, 128 um2 because its match to xcopy sets the LSB
+xcopy nref dac_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrref vr vss vss sky130_fd_pr__res_high_po w=0.35 l=1913 $ 1.92 MOhm, 19.2 times xrop, a 2 mV LSB from the bandgap's 1.23 V
 xcm dac_f cmz sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF Miller capacitor across xpass, about 0.5 MHz crossing
 xrz cmz vr vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 250 kOhm, several times 1/gm of xpass, puts the zero in the left half plane
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmaster pgate nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 64 um2, with xnmaster a part of the LSB
+xnmaster pgate nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmaster_t pmaster pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=20 nf=64 ad=37.12 as=37.12 pd=293.12 ps=293.12 $ 64 units
 xmaster_b pgate pgate pmaster vdd sky130_fd_pr__pfet_01v8 w=128 l=20 nf=64 ad=37.12 as=37.12 pd=293.12 ps=293.12
 
@@ -108,19 +108,21 @@ xs6n thn th6 u6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 xs7p thp th7_b u7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs7n thn th7 u7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Offset of 173 units
-* With the hysteresis current's 2 units on thp the threshold is zero at code 40.
-xkt km pgate vdd vdd sky130_fd_pr__pfet_01v8 w=346 l=20 nf=173 ad=100.34 as=100.34 pd=792.34 ps=792.34
-xkb thp pgate km vdd sky130_fd_pr__pfet_01v8 w=346 l=20 nf=173 ad=100.34 as=100.34 pd=792.34 ps=792.34
+* Offset of 172.5 units
+* With the hysteresis current's 2.5 units on thp the threshold is zero at code 40.
+xkt km pgate vdd vdd sky130_fd_pr__pfet_01v8 w=344 l=20 nf=172 ad=99.76 as=99.76 pd=788.0 ps=788.0
+xkht khm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit
+xkhb thp pgate khm vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb thp pgate km vdd sky130_fd_pr__pfet_01v8 w=344 l=20 nf=172 ad=99.76 as=99.76 pd=788.0 ps=788.0
 
-* Hysteresis of 2 units, steered by hit
-xht hm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units in one finger, 1.5 left 1.9 mV at ss_cold
-xhb hu pgate hm vdd sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Hysteresis of 2.5 units, steered by hit
+xht hm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 units in one finger, 2 left 1.8 mV at code 250 at ss_hot
+xhb hu pgate hm vdd sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xshp thp hit hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshn thn hit_b hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC output resistors
-* 432 units of 10 nA in xrc put the threshold's common mode near 0.9 V.
+* 430 units of 10 nA in xrc put the threshold's common mode near 0.9 V.
 xrop thp dac_c vss sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 100 kOhm, 1 mV a unit
 xron thn dac_c vss sky130_fd_pr__res_high_po w=0.35 l=99.5
 xrc dac_c vss vss sky130_fd_pr__res_high_po w=0.35 l=158 $ 159 kOhm
