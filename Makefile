@@ -39,14 +39,14 @@ signoff: build layout
 
 # every testbench on the schematic core, for comparison with the extracted one
 schematic: build
-	signoff sim $(CONFIG) channel noise loops startup linearity shaper2 supply powerup --schematic --samples 20 -j 8 \
+	signoff sim $(CONFIG) channel noise loops startup linearity shaper2 supply powerup hits --schematic --samples 20 -j 8 \
 	  --out build/schematic | tee build/schematic.log
 
 # each block's testbenches at the crossings, outside CI
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml | paste -sd,)
 
 crossings: build
-	signoff sim sweeps/crossings.toml channel loops noise startup shaper2 supply --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml channel loops noise startup shaper2 supply hits bandgap disc disc_hyst --corner $(CROSSINGS) \
 	  --samples 0 -j 8 --out build/crossings | tee build/crossings.log \
 	  || echo "make: rows were missed at the crossings, see doc/crossings.md"
 	{ echo "# Crossings"; echo; \

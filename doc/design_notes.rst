@@ -524,15 +524,16 @@ Discriminator
 -------------
 
 The discriminator compares the channel's differential output with a threshold
-from an 8-bit DAC. Two NMOS pairs (nfet_01v8_lvt, W/L 12/1.5 at 10 uA a side)
+from an 8-bit DAC. Two NMOS pairs (nfet_01v8_lvt, W/L 16/2 at 10 uA a side)
 share poly loads, one on inp and inn and one on the DAC's thp and thn. Each pair
 has a sink on each side and 50 kOhm of res_high_po between its sources, so the
 trip point compares like pairs. A second pair with a PMOS mirror, a PMOS output
 stage and two inverters drive hit. The DAC steers binary-weighted PMOS units of
 10 nA (vbg over a res_high_po resistor, mirrored) between two 100 kOhm output
-resistors, and the hysteresis current of 2 units is steered by hit. Figures
-are from block runs with stand-ins for the bandgap (1.2 V on vbg, 2 uA into
-ibd), schematic, at tt unless stated.
+resistors, and the hysteresis current of 2.5 units is steered by hit. The first
+five entries below come from block runs with stand-ins for the bandgap (1.2 V
+on vbg, 2 uA into ibd), the later ones from block runs on the bandgap itself,
+all schematic, at tt unless stated.
 
 DC sweeps fell onto the wrong branch
   Every point of a DC sweep of the whole discriminator needed dynamic gmin
@@ -568,9 +569,19 @@ Delay far above 10 ns
   3. One or two lvt NMOS diodes between out2 and gd: 18.1 and 18.3 ns,
      removed.
 
-  The five corners read 16.4 to 18.6 ns (worst ss_hot). The second stage needs
-  a bounded swing at full gain, or the preamplifier more gain, before this row
-  is met.
+  The five corners read 16.4 to 18.6 ns (worst ss_hot). Waveforms of the
+  preamplifier's outputs then showed the cause: xa and xb lagged the input by
+  about 11 ns, because 36 kOhm drove the second pair's 32 um2 of gate and the
+  3 um wide load resistors. The fourth attempt, which is kept, cut that node's
+  capacitance: load resistors 1 um wide, a second pair of W=8, L=1, mirror
+  loads and xout at L=1 and a second-stage tail of 10 uA. The delay is 7.4 to
+  9.3 ns at the five corners (worst ss_cold). On the whole channel the hits
+  testbench then read 10.1 ns at ss_cold on the low range, whose pulse rises
+  more slowly, so the tail is now 12 uA: 8.9 to 9.0 ns at ss_cold (block and
+  channel). An output stage of W/L 8 gave
+  6.8 ns at tt but moved the trip point with temperature (3.9 mV of drift at
+  tt), because it no longer turned on at the pair's balance, so xout stays at
+  half the density of the mirror's diode.
 
 Negative trip points joined into one
   The scan first collected its trip points in a list and built the vector with
@@ -583,6 +594,45 @@ Hysteresis narrow at ss_cold
   2.75 mV at tt but 1.913 mV at ss_cold, under the 2 mV floor. The hysteresis
   current is now 2 units (one W=4 finger) and the fixed offset 173 units, so the
   threshold is still zero at code 40.
+
+Hysteresis narrow at the top code on the bandgap
+  With the bandgap in place of the stand-ins, 2 units of hysteresis gave
+  1.815 mV at code 250 at ss_hot (2.84 to 3.13 mV elsewhere), because the
+  pairs are deep in their compression there. The hysteresis current is now
+  2.5 units (one W=5 finger) and the fixed offset 172.5 units: 2.39 to
+  3.41 mV over the five corners and the three codes.
+
+Scan window lost a mismatch sample
+  The threshold scan ramped each code from 8 mV under to 2 mV over the trip
+  point expected from code 40's offset. With a pair gain that differs by a few
+  percent, sample 10 reached code 127 outside that window and the run failed.
+  Each ramp is now centred on the last code's offset and spans 9 mV under to
+  4 mV over.
+
+Hit chattered on a slow ramp at ss_cold
+  The model testbench's block run at ss_cold saw hit rise at 203.21 mV on a
+  2 mV/us ramp at code 140, fall 10 ns later and rise again 8 ns after that.
+  The gates of the hysteresis switches couple their charge into thp and thn
+  in the direction that raises the threshold, and the 25 nA hysteresis current
+  needs about 40 ns to outweigh it. Half-size dummy devices on thp and thn,
+  driven by the opposite phase, return the charge. The same run then gave one
+  clean edge at 203.19 mV and a fall at 199.86 mV.
+
+Untrimmed trip point and INL under mismatch
+  After the faster second stage, 20 mismatch samples at tt gave a trip point
+  at code 40 of 17.1 mV at 3 sigma and an INL of 0.52 LSB (sample 11, 0.64 LSB
+  on sample 10 once the scan window was fixed). A quadratic fit showed the INL
+  to be a bow whose sign follows the sample's LSB, which spread by 2.4%
+  (sigma). The attempts, each with the scan over 20 samples:
+
+  1. LSB set to 2 mV on the bandgap's 1.23 V (xrref 1.92 MOhm), Rs 55 kOhm:
+     INL 0.70 LSB, not kept.
+  2. Pairs of W=16, L=2 and Rs 2 um wide: INL 0.52 LSB, trip point 15.5 mV,
+     kept.
+  3. The DAC's current mirror (xpass, xcopy, xnref, xnmaster) four times
+     larger: the LSB's spread fell to 2.0% and the INL to 0.34 LSB, kept.
+  4. The second pair at W=8, L=1 and its tail at 10 uA: trip point 14.7 mV at
+     3 sigma, kept. Mirror loads at L=2 gave 13.4 mV but 13 to 16 ns of delay.
 
 Layout
 ------

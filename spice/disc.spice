@@ -31,7 +31,7 @@ xrlb vdd xb vss sky130_fd_pr__res_high_po w=1 l=113.3
 * Second stage
 xgain_x gd xa sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2, its gate and the loads set the preamplifier's pole near 3 ns
 xgain_y out2 xb sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 10 uA for the delay
+xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 12 uA for the delay through the channel at ss_cold
 xload_d gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for room at 1.7 V, L=1 for the mirror's pole, L=2 was 4 ns slower
 xload_o out2 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -120,6 +120,14 @@ xht hm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10
 xhb hu pgate hm vdd sky130_fd_pr__pfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xshp thp hit hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshn thn hit_b hu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cancel the switches' charge
+* The switches' gate charge reaches thp and thn at once, against the steering,
+* and the 25 nA hysteresis current needs tens of ns to outweigh it, so a slow
+* input made hit chatter at ss_cold. Half-size dummies on the opposite phase
+* return that charge.
+xdhp thp hit_b thp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdhn thn hit thn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DAC output resistors
 * 430 units of 10 nA in xrc put the threshold's common mode near 0.9 V.

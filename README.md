@@ -1,27 +1,17 @@
 # pavcsa
 
-pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A folded-cascode CSA integrates the detector charge on a range-switched MIM capacitor and is discharged by a triode NMOS whose gate comes from a self-adaptive replica of the CSA. A pole-zero network of the same triode units feeds the first shaper, a scaled copy of the CSA amplifier with one real pole. A fully differential bridged-T second shaper with CMFB adds the complex pole pair and drives the ADC. A beta-multiplier reference biases the channel. The range pin selects 5 mV/fC (high range, 165 fC full scale) or 20 mV/fC (low range, 40 fC), and the peaking time is 70 ns on a 5 to 10 pF sensor.
+pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A folded-cascode CSA integrates the detector charge on a range-switched MIM capacitor and is discharged by a triode NMOS whose gate comes from a self-adaptive replica of the CSA. A pole-zero network of the same triode units feeds the first shaper, a scaled copy of the CSA amplifier with one real pole. A fully differential bridged-T second shaper with CMFB adds the complex pole pair and drives the ADC. A beta-multiplier reference biases the channel, and a small bandgap in the same block gives the discriminator its threshold reference and bias. The discriminator compares the differential output with a threshold set by an 8-bit code and drives the CMOS output hit. The range pin selects 5 mV/fC (high range, 165 fC full scale) or 20 mV/fC (low range, 40 fC), and the peaking time is 70 ns on a 5 to 10 pF sensor.
 
 ```
              range  tp[2:0]                          tp[2:0]
                |       |                                |
- in --+--[ CSA, Cf, Mf ]--[ Cpz || Mpz ]--[ shaper1 ]--+--[ shaper2 + CMFB ]--> outp
-      |        ^ Vgf          ^ Vgf                    |     (bridged-T)    --> outn
-   detector    +--[ replica ]-+        [ shaper1, quiet copy ]--+
-   5-10 pF                          [ reference ] --> bias currents
+ in --+--[ CSA, Cf, Mf ]--[ Cpz || Mpz ]--[ shaper1 ]--+--[ shaper2 + CMFB ]--+--> outp
+      |        ^ Vgf          ^ Vgf                    |     (bridged-T)      +--> outn
+   detector    +--[ replica ]-+        [ shaper1, quiet copy ]--+               |
+   5-10 pF                                                        th[7:0], en --[ disc ]--> hit
+                     [ reference: beta multiplier --> bias currents              ^ ^
+                                  bandgap ----------> vbg, ibd ------------------+-+ ]
 ```
-
-The reference also holds the bandgap that the discriminator will use for its threshold and bias. An amplifier holds one pnp (sky130_fd_pr__pnp_05v5_W3p40L3p40) and a poly resistor over eight such devices at the same level, so that a PMOS mirror carries about 1 uA of PTAT current in each branch. A third branch copies it into a matched pnp under a resistor 31/3 times the first, which gives vbg near 1.23 V with a 1.9 pF MIM capacitor to vss. vbg is meant for MOS gates alone. The same mirror drives ibd, a 2 uA PTAT current at tt through a cascode, into the discriminator's NMOS diode, whose node may sit anywhere from 0.5 to 0.9 V. Because the current is the pair's VT ln 8 over res_high_po, ibd also falls as the resistor's corner rises. While vbg is low, a start-up device pulls the mirror gates down, and it is off once vbg is up. `benches/bandgap.sp` gives the figures below (`signoff sim signoff/pavcsa.toml bandgap` at the five corners on commit 2e97c3b, where the reference is always simulated from its netlist). The drift is the largest change from -20 to 70 C against the 27 C value at the corner's process and supply, and the start time is counted from the supply reaching 1.7 V on a 1 ms and a 10 us ramp from 0 V, the later of the two.
-
-| Corner | vbg | Drift | ibd | Supply current | Phase margin | Start time |
-|---|---|---|---|---|---|---|
-| tt | 1.232 V | 0.13% | 1.99 uA | 6.78 uA | 66.5 deg | 4.6 us |
-| ss_cold | 1.231 V | 0.12% | 1.50 uA | 5.21 uA | 66.3 deg | 8.9 us |
-| ss_hot | 1.231 V | 0.12% | 1.98 uA | 6.71 uA | 65.9 deg | 4.9 us |
-| ff_cold | 1.230 V | 0.14% | 1.97 uA | 6.79 uA | 67.6 deg | 4.2 us |
-| ff_hot | 1.229 V | 0.12% | 2.57 uA | 8.62 uA | 67.2 deg | 2.4 us |
-
-Over 20 mismatch samples at tt vbg spans 1.219 to 1.247 V (sigma 7.5 mV), the drift 0.12 to 0.31% and the supply current 6.64 to 6.97 uA. The 8 uA limit on the supply current is taken at tt, where the discriminator's power budget is stated. The hot fast corner draws more, because the PTAT current rises with temperature and with a low resistor corner. Both ramps end at 100% of the operating point's vbg at every corner. The limits are rows of `signoff/pavcsa.toml` (bandgap_vbg, bandgap_drift, pm_bandgap, bandgap_start_slow, bandgap_start_fast, bandgap_start_time and bandgap_supply). A bandgap without its start-up device, planted in `tests/faults/`, reaches at most 38% of its vbg after either ramp at every corner.
 
 ## Results
 
@@ -102,7 +92,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
-| `make records` | runs the model's long records (ENC against detector capacitance, gain curve, pile-up) into `doc/records/` |
+| `make records` | runs the model's long records (ENC against detector capacitance, gain curve, pile-up, noise hit rate against the threshold) into `doc/records/` |
 | `make plots` | runs the model, noise and trim-sweep testbenches at tt and draws the datasheet's plots |
 
 ## Ports
@@ -114,14 +104,17 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | range | input | 1 selects the high range, 0 the low range |
 | tp0, tp1, tp2 | input | peaking-time trim code, code 3 nominal, each step 8% of the time constant |
 | outp, outn | output | differential output, common mode at vdd/2, 2 pF load each |
+| th0 .. th7 | input | discriminator threshold code, th0 the LSB; the threshold is (code - 40) x 2 mV of v(outp) - v(outn) |
+| en | input | 1 enables hit, 0 holds it low |
+| hit | output | CMOS, high while v(outp) - v(outn) is above the threshold, low again below the threshold minus the hysteresis |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one SPICE file for each block (core, shaper1, shaper2, reference), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, the model's core and shaper block runs, trim sweep), the shared stimulus, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step), and the model testbench's script (model.py) |
-| model/ | the SystemVerilog model of the channel, its testbenches (pulse, self-checking, ENC, gain curve, pile-up) and its parameters at tt, generated by `make model-params` |
+| spice/ | one SPICE file for each block (core, shaper1, shaper2, reference with its bandgap, disc), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
+| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
+| model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
 | layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
 | tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
