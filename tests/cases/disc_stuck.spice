@@ -5,3 +5,10 @@ rhit hit vss 1k
 rbd ibd vss 100k
 rbg vbg vss 1meg
 .ends
+
+* bandgap that the testbench places, a 1.2 V source and 2 uA into a resistor
+.subckt bandgap vdd vss vbg ibd
+vref vbg vss 1.2
+iout vdd ibd 2u
+rload ibd vss 300k
+.ends bandgap
