@@ -66,7 +66,10 @@ from their SPICE netlists), the schematic (every block from its SPICE netlist)
 or the model. The runs are:
 
 - CI: ``signoff run signoff/pavcsa.toml`` in ``.ci/run`` on a clean clone of
-  commit 94dc1ba, extracted core. Worst over the five corners (tt, ss and ff at
+  commit 94dc1ba, extracted core, before the bandgap and the discriminator were
+  added. The rows that they changed (power, and the discriminator's own) give
+  the CI run on commit 3f27e06 instead, and the README's table gives every row
+  of that run. Worst over the five corners (tt, ss and ff at
   -20 and 70 C with the supply at its matching end) and, where a row has them,
   over 20 fixed-seed mismatch samples at tt.
 - Schematic: ``make schematic`` on commit 2a6bb2a, with 25 pF on ibcf where
@@ -88,8 +91,8 @@ Undershoot at full scale                            1% max              0.07%   
 Tail 250 ns after the peak, high range              1% max              0.153%           0.200% (sample 7)    extracted
 Tail 250 ns after the peak, low range               1% max              0.083%           0.242% (sample 19)   extracted
 Differential offset, 3 sigma of 20 samples at tt    60 mV max           21.6 mV          21.6 mV              extracted
-Power                                               6.5 mW max at tt    5.97 mW          7.75 (ff_hot)        extracted
-Power, 20 mismatch samples at tt                    6.5 mW max          5.85 to 6.10 mW  6.10 (sample 5)      extracted
+Power, with bandgap and discriminator (3f27e06)     6.5 mW max at tt    6.09 mW          7.89 (ff_hot)        extracted
+Power, 20 mismatch samples at tt (3f27e06)          6.5 mW max          5.91 to 6.25 mW  6.25 (sample 18)     extracted
 ENC at 10 pF, low range                             800 e max           404 e            460 e (ss_hot)       extracted
 ENC at 10 pF, high range                            500 e (stretch)     924 e            1030 e (ss_hot)      extracted
 Supply noise as input charge, 1 mV rms, low range   150 e max           26 e             35 e (ff_cold)       extracted
@@ -127,6 +130,76 @@ ff_hot     6     5.32 / 5.26            21.2 / 21.0            67.0 / 68.1      
 in Icarus Verilog. The ENC column gives the noise testbench (.noise of the
 whole channel, extracted core) and the model's formula, whose noise comes from
 the block runs' .noise.
+
+Discriminator
+-------------
+
+The discriminator (spice/disc.spice) compares v(outp) - v(outn) with a
+threshold of (code - 40) x 2 mV, set by th0 to th7, and drives hit. Two NMOS
+pairs with split tails and equal res_high_po degeneration share poly loads, one
+on the outputs and one on the DAC's differential threshold, so the trip point
+is a ratio of like resistors. The DAC's unit current is the bandgap voltage
+over a res_high_po resistor, so the LSB does not drift with temperature. When
+hit rises, 2.5 units of DAC current move the threshold down, which gives the
+hysteresis. en = 0 holds hit low. The bandgap in the reference block gives
+vbg (1.23 V) and ibd (2 uA PTAT).
+
+Calibrate each channel once, at rest: find the highest code whose threshold
+lies below the baseline (hit high after en rises), then add the threshold you
+want in 2 mV steps. The hits testbench does exactly this and sets 10 codes
+(20 mV) above the baseline.
+
+=================================================  ==================  ===================  ==========
+Figure (CI on 3f27e06)                             Limit               Worst                Source
+=================================================  ==================  ===================  ==========
+DNL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.394 (sample 3)     schematic
+INL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.326 (sample 11)    schematic
+Monotonic, 20 samples at tt                        every sample        every sample         schematic
+Untrimmed trip point at code 40, 3 sigma           15 mV max           -14.3 mV             schematic
+20 mV threshold over -20 to 70 C                   1.5 mV max          0.37 mV (ff_hot)     schematic
+Hysteresis at codes 50, 128 and 250                2 to 6 mV           2.39 to 3.32 mV      schematic
+Delay on the channel, full scale, 20 mV            10 ns max           9.84 ns (ss_cold)    extracted
+Time walk, twice the threshold to full scale       information         24.8 to 32.3 ns      extracted
+Dead time after four times full scale              information         0.27 to 0.66 us      extracted
+Hits per pulse, 1.5 times threshold to 4 x full    exactly one         one at every corner  extracted
+Hits at half the threshold                         none                none                 extracted
+Kick-back on outp or outn                          1 mV max            0.173 mV (ss_hot)    extracted
+Load on outp and outn (.ac input admittance)       100 fF max          54.1 fF (ff_hot)     schematic
+Power with the bandgap, tt                         0.12 mW max         0.117 mW             schematic
+Phase margin, DAC reference amplifier              45 deg min          92.6 deg (ff_hot)    schematic
+Bandgap voltage                                    1.15 to 1.27 V      1.229 to 1.232 V     schematic
+Bandgap drift over -20 to 70 C                     0.5% max            0.143% (ff_cold)     schematic
+Bandgap start time after a 10 us or 1 ms ramp      100 us max          8.9 us (ss_cold)     schematic
+=================================================  ==================  ===================  ==========
+
+"extracted" rows are the whole channel with its extracted core (the
+discriminator from its netlist), "schematic" rows the discriminator and
+bandgap's own testbenches. Two of the 20 mismatch samples of the channel
+testbench reach their first operating point only through ngspice's transient
+fallback, which the discriminator's hysteresis loop makes harder to solve.
+Their transient figures met every row.
+
+The model's noise hit-rate record (doc/records/hits.txt, ``make records`` at
+tt, 10 pF, 24 ms of noise) counts hit's rising edges at 3 to 6 times the
+output rms and compares them with Rice's formula from the model's own output
+spectrum (nu0 3.15 MHz on the high range, 3.09 MHz on the low range).
+
+=====  =========  ============  ==============  ==============
+Range  rms        Threshold     Hits / Rice     Verdict
+=====  =========  ============  ==============  ==============
+high   0.768 mV   3.0 rms       803 / 839       agrees
+high   0.768 mV   3.5 rms       154 / 165       agrees
+high   0.768 mV   4.0 rms       20 / 25.4       agrees
+low    1.354 mV   3.0 rms       848 / 825       agrees
+low    1.354 mV   3.5 rms       124 / 162       differs
+low    1.354 mV   4.0 rms       15 / 24.9       differs
+=====  =========  ============  ==============  ==============
+
+The low range counts fewer hits than Rice's formula at 3.5 and 4 times the rms
+with this seed. Another seed agreed on every row, and the cause was not found.
+The record is too short for 4.5 to 6 times the rms, which need 0.16 to 425 s of
+noise. At 4 ns steps a five-sigma threshold is 3.9 mV on the high range and
+6.8 mV on the low range.
 
 Supply and power-up
 -------------------

@@ -110,3 +110,24 @@ samples where the row has them, unless a row says otherwise.
                                                            times larger; shaper1's input path at half           6.10 mW (met)
                                                            current; the fold sink family wider
 ==  ===========================================  ========  ===================================================  ==========================================
+
+Review of the discriminator plan
+--------------------------------
+
+Figures are from the CI run on commit 3f27e06 (discriminator and bandgap from
+their netlists, core extracted).
+
+==  ===========================================  ========  ===================================================  ==========================================
+#   Failing case                                 Severity  Fix                                                  Covered by
+==  ===========================================  ========  ===================================================  ==========================================
+26  The discriminator breaks the power limit     high      discriminator with its bandgap held to 0.12 mW;      disc_power 0.117 mW, power 6.09 mW,
+                                                           power rows taken with both in place                  power_mismatch 6.25 mW (met)
+27  The threshold drifts with temperature        high      a bandgap of the kit's pnp devices, the LSB a ratio  disc_drift 0.37 mV, bandgap_drift 0.143%
+                                                           of like resistors times vbg, codes -80 to +430 mV    (met)
+28  A plain two-pair preamplifier is not linear  high      split tails with equal res_high_po degeneration,     disc_dnl 0.394, disc_inl 0.326 LSB,
+                                                           hysteresis steered by hit in the DAC                 disc_hyst 2.39 to 3.32 mV (met)
+29  The crosstalk row would let a neighbour      medium    open: crosstalk judged with the neighbour's noise    open until the array
+    fire                                                   and a five-sigma threshold
+30  The drawings came before the circuits        medium    circuits settled first; the load is read as input    disc_load 54.1 fF (met); the layout part
+                                                           admittance in an .ac run                             open until the blocks are drawn
+==  ===========================================  ========  ===================================================  ==========================================

@@ -17,65 +17,91 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 Three sources give the figures below, each worst over the five corners and over the 20 mismatch samples where the row has them.
 
-- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 94dc1ba. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2 and the reference from their SPICE netlists. This is the run that is judged. The whole CI run took 22 min 17 s on 8 cores, of which the channel's three planted faults took 10 min 50 s.
-- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist. The one circuit change since is the capacitor on ibcf in the core (xcn1), 25 pF then and 60 pF now. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
+- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 3f27e06. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2, the reference with its bandgap and the discriminator from their SPICE netlists. This is the run that is judged. The whole CI run took 39 min 35 s on 8 cores, of which the five planted faults took 20 min 3 s, while the model's records ran beside it.
+- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist, before the bandgap, the discriminator and the 60 pF capacitor on ibcf (xcn1, 25 pF then) were added. It has no column for the rows added since. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
 - Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (core extracted), at the trim code that the channel's own trim run picked there.
 
-The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's.
+The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's. The discriminator and bandgap rows come from their SPICE netlists in the same run, the hits rows from the whole channel with its extracted core.
 
 | Row | Limit | Schematic | Extracted core | Model | Margin | Status |
 |---|---|---|---|---|---|---|
-| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.29% (tt) |  | 7.71% | met |
-| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 11.7% (ss_hot) |  | 3.27% | met |
-| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.415 mV/fC | met |
+| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.78% (tt) |  | 7.22% | met |
+| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 12.4% (ss_hot) |  | 2.6% | met |
+| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.417 mV/fC | met |
 | Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.4 mV/fC (ff_cold) | 21.1 mV/fC (ff_cold) | 1.62 mV/fC | met |
-| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.089 (ff_cold) | 3.917 (ss_cold) |  | 0.0373 | met |
-| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.092 (tt sample 20) | 3.953 (tt sample 3) |  | 0.0726 | met |
-| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 74.8 ns (ss_hot) | 75.3 ns (ss_hot) | 5.67 ns | met |
-| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.2 ns (ss_hot) | 79.2 ns (ss_hot) | 2.29 ns | met |
+| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.09 (ff_cold) | 3.92 (ss_cold) |  | 0.0369 | met |
+| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.09 (tt sample 20) | 3.92 (tt sample 7) |  | 0.0402 | met |
+| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 75.3 ns (ss_hot) |  | 5.2 ns | met |
+| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.7 ns (ss_hot) |  | 1.82 ns | met |
 | Undershoot, high range | ≤ 1% | 0% (tt) | 0% (tt) |  | 1% | met |
-| Undershoot, low range | ≤ 1% | 0% (tt) | 0.0986% (ff_cold) |  | 0.901% | met |
-| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0% (tt sample 1) |  | 1% | met |
-| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.177% (tt sample 8) |  | 0.823% | met |
-| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.156% (ss_hot) |  | 0.844% | met |
-| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.105% (ss_hot) |  | 0.895% | met |
-| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.2% (tt sample 7) |  | 0.8% | met |
-| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.242% (tt sample 19) |  | 0.758% | met |
+| Undershoot, low range | ≤ 1% | 0% (tt) | 0.105% (ff_cold) |  | 0.895% | met |
+| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0.0215% (tt sample 7) |  | 0.979% | met |
+| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.237% (tt sample 20) |  | 0.763% | met |
+| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.149% (tt) |  | 0.851% | met |
+| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.105% (ff_cold) |  | 0.895% | met |
+| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.227% (tt sample 6) |  | 0.773% | met |
+| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.244% (tt sample 6) |  | 0.756% | met |
 | Differential offset | ≥ -60 and ≤ 60 mV | 0.0504 mV (ss_cold) | 0.0538 mV (ss_cold) |  | 59.9 mV | met |
-| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | -21.6 mV (tt, 3 sigma of 20 samples) |  | 38.4 mV | met |
-| Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 5.97 mW (tt) |  | 0.531 mW | met |
-| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.1 mW (tt sample 5) |  | 0.403 mW | met |
-| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 460 e (ss_hot) | 480 e (ss_hot) | 340 e | met |
-| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 460 e (ss_hot) | 480 e (ss_hot) | 40.3 e | met, stretch |
-| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1030 e (ss_hot) | 1072 e (ss_hot) | -530 e | missed, stretch |
+| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | 26.6 mV (tt, 3 sigma of 20 samples) |  | 33.4 mV | met |
+| Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 6.09 mW (tt) |  | 0.413 mW | met |
+| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.25 mW (tt sample 18) |  | 0.252 mW | met |
+| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 459 e (ss_hot) |  | 341 e | met |
+| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 459 e (ss_hot) |  | 40.8 e | met, stretch |
+| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1028 e (ss_hot) |  | -528 e | missed, stretch |
 | Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 34.9 e (ff_cold) |  | 115 e | met |
-| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 33.3 e (ss_cold) |  | 117 e | met |
+| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 33.5 e (ss_cold) |  | 116 e | met |
 | Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 65.8 deg (ss_hot) | 63.4 deg (ss_hot) |  | 8.35 deg | met |
 | Phase margin, replica | ≥ 55 deg | 75.3 deg (ff_hot) | 73.8 deg (ff_hot) |  | 18.8 deg | met |
 | Phase margin, shaper1 (both instances) | ≥ 55 deg | 87.7 deg (ff_cold) | 88.9 deg (ff_cold) |  | 33.9 deg | met |
-| Phase margin, shaper2 (differential) | ≥ 55 deg | 88.5 deg (ss_cold) | 88.5 deg (ss_cold) |  | 33.5 deg | met |
-| Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 68.7 deg (ff_cold) |  | 13.7 deg | met |
+| Phase margin, shaper2 (differential) | ≥ 55 deg | 88.5 deg (ss_cold) | 88.3 deg (ss_cold) |  | 33.3 deg | met |
+| Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 68.4 deg (ff_cold) |  | 13.4 deg | met |
 | Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ff_cold) | 100.0% (ff_cold) |  | 5% | met |
 | Ready time after power-up | ≤ 1000 us | 300 us (ss_cold) | 300 us (ss_cold) |  | 700 us | met |
-| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.8% (ss_cold) | 1.2% | met |
-| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.18% (ss_cold) | 0.817% | met |
+| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.84% (ss_cold) | 1.16% | met |
+| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.22% (ss_cold) | 0.782% | met |
 | Model testbench failures | ≤ 0 |  |  | 0 (tt) | 0 | met |
 | Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC |  |  | 5.27 mV/fC (ff_cold) | 0.484 mV/fC | met |
 | Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.1 mV/fC (ff_cold) | 1.91 mV/fC | met |
-| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.0879% (tt) |  | 0.912% | met, stretch |
-| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.268% (ff_hot) |  | 0.732% | met, stretch |
-| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0237% (ff_cold) |  | 0.976% | met |
-| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0591% (ss_hot) |  | 0.941% | met |
+| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.12% (tt) |  | 0.88% | met, stretch |
+| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.305% (ff_hot) |  | 0.695% | met, stretch |
+| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0171% (ff_cold) |  | 0.983% | met |
+| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0618% (ss_hot) |  | 0.938% | met |
+| Hits per pulse, 1.5 times the threshold to 4 times full scale, fewest | ≥ 1 |  | 1 (tt) |  | 0 | met |
+| Hits per pulse, 1.5 times the threshold to 4 times full scale, most | ≤ 1 |  | 1 (tt) |  | 0 | met |
+| Hits of pulses at half the threshold | ≤ 0 |  | 0 (tt) |  | 0 | met |
+| Delay from the threshold crossing to hit, full scale, 20 mV | ≤ 10 ns |  | 9.84 ns (ss_cold) |  | 0.164 ns | met |
+| Kick-back on outp or outn when hit switches | ≤ 1 mV |  | 0.173 mV (ss_hot) |  | 0.827 mV | met |
+| Discriminator DNL, 20 samples | ≤ 0.5 LSB |  | 0.394 LSB (tt sample 3) |  | 0.106 LSB | met |
+| Discriminator INL, 20 samples | ≤ 0.5 LSB |  | 0.326 LSB (tt sample 11) |  | 0.174 LSB | met |
+| Discriminator monotonic, 20 samples | ≥ 1 |  | 1 (tt sample 1) |  | 0 | met |
+| Untrimmed trip point at code 40, 3 sigma of 20 samples | ≥ -15 and ≤ 15 mV |  | -14.3 mV (tt, 3 sigma of 20 samples) |  | 0.742 mV | met |
+| 20 mV threshold over -20 to 70 C after a 27 C calibration | ≤ 1.5 mV |  | 0.373 mV (ff_hot) |  | 1.13 mV | met |
+| Hysteresis, narrowest of codes 50, 128, 250 | ≥ 2 mV |  | 2.39 mV (ss_hot) |  | 0.393 mV | met |
+| Hysteresis, widest of codes 50, 128, 250 | ≤ 6 mV |  | 3.32 mV (ff_cold) |  | 2.68 mV | met |
+| Discriminator delay on its own, full-scale shaped pulse | ≤ 10 ns |  | 9.24 ns (ss_cold) |  | 0.764 ns | met |
+| Discriminator load on outp | ≤ 100 fF |  | 54.1 fF (ff_hot) |  | 45.9 fF | met |
+| Discriminator load on outn | ≤ 100 fF |  | 54.0 fF (ss_cold) |  | 46.0 fF | met |
+| Discriminator power with the bandgap, at typical | ≤ 0.12 mW |  | 0.117 mW (tt) |  | 0.00279 mW | met |
+| Phase margin, DAC reference amplifier | ≥ 45 deg |  | 92.6 deg (ff_hot) |  | 47.6 deg | met |
+| Bandgap voltage | ≥ 1.15 and ≤ 1.27 V |  | 1.23 V (tt) |  | 0.0381 V | met |
+| Bandgap drift over -20 to 70 C | ≤ 0.5% |  | 0.143% (ff_cold) |  | 0.357% | met |
+| Bandgap after a 1 ms supply ramp | ≥ 99 and ≤ 101% |  | 100.0% (tt) |  | 1% | met |
+| Bandgap after a 10 us supply ramp | ≥ 99 and ≤ 101% |  | 100.0% (tt) |  | 1% | met |
+| Bandgap start time after the supply reaches 1.7 V | ≤ 100 us |  | 8.93 us (ss_cold) |  | 91.1 us | met |
+| Bandgap supply current at typical | ≤ 8 uA |  | 6.78 uA (tt) |  | 1.22 uA | met |
+| Phase margin, bandgap amplifier | ≥ 45 deg |  | 65.9 deg (ss_hot) |  | 20.9 deg | met |
 
-Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain and peaking time are at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin (78.2 ns against 80.5 ns), because the trim has reached code 0 there. The gain ratio follows (3.917 at ss_cold): the low range rises more slowly, so its gain reads about 2% lower at 10 pF than at 5 pF. The power rows hold at typical alone, where every one of the 20 mismatch samples draws 6.10 mW or less. The fast corners draw up to 7.75 mW.
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain is at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin of the specification's rows (78.7 ns against 80.5 ns), because the trim has reached code 0 there. The power rows now include the bandgap and the discriminator and hold at typical alone, where every one of the 20 mismatch samples draws 6.25 mW or less. The fast corners draw up to 7.89 mW.
 
 The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range at 96.7 to 97.6% of 1/Cf (limit 95 to 105%). The drawn core is 660 by 454 um.
+The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. The delay row has the least margin of the new rows (9.84 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 24.8 to 32.3 ns and the dead time after four times full scale, the width of its one hit, 0.27 to 0.66 us. The discriminator's own table, with its calibration, is in the datasheet.
+
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The bandgap and the discriminator are not drawn yet.
 
 ![core layout](doc/core_layout.png)
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup (it stays off at every corner but ff_hot). A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.48 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row (6.44 to 6.87 mV/fC).
+Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
 
 The datasheet for a designer who places this channel is `doc/datasheet.rst`, with its plots.
 
