@@ -6,7 +6,7 @@ CONFIG := signoff/pavcsa.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all channel test check layout signoff schematic crossings model-params records plots clean
+.PHONY: all channel test check layout pictures signoff schematic crossings model-params records plots clean
 
 all: channel
 
@@ -20,13 +20,21 @@ test: check signoff
 check:
 	python3 -m unittest discover -s tests -v
 
-# core layout, drawn from the kit's generators into build/layout/core.gds
-layout: build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+# drawn blocks, each from the kit's generators into build/layout/BLOCK.gds
+DRAWN := core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# picture of the core layout for the documents
-doc/core_layout.png: layout
-	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds $@
+layout: build
+	@set -e; for block in $(DRAWN); do \
+	  echo "make: drawing $$block"; \
+	  $(MAGIC) layout/$$block.tcl </dev/null; \
+	done
+
+# pictures of the drawn blocks for the documents
+pictures: layout
+	@set -e; for block in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/picture.py build/layout/$$block.gds doc/$${block}_layout.png --cell $$block; \
+	done
 
 signoff: build layout
 	@set -e; for config in signoff/*.toml; do \

@@ -1,5 +1,7 @@
 # pavcsa core layout
 
+source layout/draw.tcl
+
 # set spacings in um
 set margin 40.0
 set track_pitch 1.0
@@ -18,36 +20,6 @@ set stubs {}
 set tracks {}
 set rails {}
 
-# convert um to the 5 nm internal unit
-proc grid {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# draw a via with the kit's metal extensions
-proc via {kind x y} {
-    set half [expr {[dict get {via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
-    box values [grid [expr {$x - $half}]] [grid [expr {$y - $half}]] \
-        [grid [expr {$x + $half}]] [grid [expr {$y + $half}]]
-    sky130::${kind}_draw
-}
-
-# join metal2 to metal4
-proc via2to4 {x y} {
-    via via2 $x $y
-    centred m3 $x $y 0.5 0.5
-    via via3 $x $y
-}
-
 # reserve a vertical metal3 run
 proc claim {net x y0 y1} {
     global stubs
@@ -59,22 +31,6 @@ proc claim {net x y0 y1} {
         }
     }
     lappend stubs [list $net $x $y0 $y1]
-}
-
-# place a cell by its origin
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]i [grid $y]i
-    identify $name
-}
-
-# measure a cell's half width and height
-proc measure {cell} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent 0 0
-    lassign [box values] x0 y0 x1 y1
-    delete
-    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
 }
 
 # A row sits on its supply rail under a routing channel. Each terminal rises on
@@ -437,7 +393,7 @@ proc buses {} {
             lassign $track name y low
             if {$name ne $net} {continue}
             rect m2 [expr {$bus_x - 0.3}] [expr {$y - 0.24}] $low [expr {$y + 0.24}]
-            via2to4 $bus_x $y
+            stack m2 m4 $bus_x $y
         }
         foreach rail_y $rail_ys {centred via3 $bus_x $rail_y 0.32 0.8}
         set ys [lsort -real [concat $ys $rail_ys]]
@@ -616,18 +572,4 @@ proc draw {} {
     foreach port {vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range} {label_port $port $found}
 }
 
-# Write the GDS only from a complete drawing. Magic carries on past an error in
-# a script, so leave with a failure instead.
-file delete build/layout/core.gds
-file mkdir build/layout
-drc off
-snap internal
-load core
-box values 0 0 0 0
-if {[catch draw message]} {
-    puts stderr "core: $message"
-    exit 1
-}
-gds write build/layout/core.gds
-puts "core: wrote build/layout/core.gds"
-quit -noprompt
+build_cell core draw

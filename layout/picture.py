@@ -1,4 +1,4 @@
-"""Render the core layout from its GDS to a PNG for the documents."""
+"""Render a drawn block from its GDS to a PNG for the documents."""
 
 import argparse
 import sys
@@ -45,14 +45,14 @@ def render(gds, png, cell, width):
     box = layout.cell(cell).dbbox()
     height = round(width * box.height() / box.width())
     view.save_image(png, width, height)
-    print(f"core_png: {cell} is {box.width():.1f} x {box.height():.1f} um, wrote {png}")
+    print(f"picture: {cell} is {box.width():.1f} x {box.height():.1f} um, wrote {png}")
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--cell", default="core")
+    parser.add_argument("--cell", required=True)
     parser.add_argument("--width", type=int, default=800)
     args = parser.parse_args(argv)
     render(args.gds, args.png, args.cell, args.width)
