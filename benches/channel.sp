@@ -7,9 +7,11 @@
 .include ../spice/disc.spice
 .include ../spice/pavcsa.spice
 .include stimulus.inc
+.include wires.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 xdut vdd 0 in range tp0 tp1 tp2 th0 th1 th2 th3 th4 th5 th6 th7 en outp outn hit pavcsa
+xwires xdut.xopen.pz xdut.xopen.pzq xdut.s1 xdut.s1q 0 pavcsa_wires
 
 .control
 save v(outp) v(outn) v(vdd) i(vsup)

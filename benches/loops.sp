@@ -7,10 +7,12 @@
 .include ../spice/disc.spice
 .include ../spice/pavcsa.spice
 .include stimulus.inc
+.include wires.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 xdut vdd 0 in range tp0 tp1 tp2 th0 th1 th2 th3 th4 th5 th6 th7 en outp outn hit
 + csa_a csa_f rep_a rep_f s1_a s1_f s1q_a s1q_f outp_f outn_f cmfb_a cmfb_f pavcsa_open
+xwires xdut.pz xdut.pzq s1_a s1q_a 0 pavcsa_wires
 
 * Tian probes, each loop closed through its own at zero AC
 vcsa csa_a csa_f dc 0 ac 0

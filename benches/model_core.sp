@@ -3,6 +3,7 @@
 .include ../spice/reference.spice
 .include ../spice/core.spice
 .include ../spice/shaper1.spice
+.include wires.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * trim code, set by the model's run script
@@ -45,10 +46,7 @@ vpzq pzq pzqs 0
 * both shaper1 instances as the core's load, with the channel's wire loads
 xs1 vdd 0 ib1 pzs s1 s1 tp0 tp1 tp2 shaper1
 xs1q vdd 0 ib1q pzqs s1q s1q tp0 tp1 tp2 shaper1
-cw_pz pz 0 30f
-cw_pzq pzq 0 30f
-cw_s1 s1 0 40f
-cw_s1q s1q 0 40f
+xwires pz pzq s1 s1q 0 pavcsa_wires
 
 * the channel's capacitor across the quiet shaper1
 xcqf s1q pzqs sky130_fd_pr__cap_mim_m3_1 w=50 l=50

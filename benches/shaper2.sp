@@ -3,6 +3,7 @@
 .include ../spice/reference.spice
 .include ../spice/shaper1.spice
 .include ../spice/shaper2.spice
+.include wires.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param b0=1 b1=1 b2=0
@@ -18,10 +19,7 @@ xs1 vdd 0 ib1 pz s1 s1 tp0 tp1 tp2 shaper1
 xs1q vdd 0 ib1q pzq s1q s1q tp0 tp1 tp2 shaper1
 cpz pz 0 2p
 cpzq pzq 0 2p
-cw_pz pz 0 30f
-cw_pzq pzq 0 30f
-cw_s1 s1 0 40f
-cw_s1q s1q 0 40f
+xwires pz pzq s1 s1q 0 pavcsa_wires
 iin 0 pz dc 0 ac 0
 iinq 0 pzq dc 0 ac 0
 

@@ -12,12 +12,6 @@ xdisc vdd vss outp outn ibd vbg th0 th1 th2 th3 th4 th5 th6 th7 en hit disc
 
 * quiet shaper1 held near unity gain in the shaping band
 xcqf s1q_f pzq sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* estimated wire loads between blocks
-cw_pz pz vss 30f
-cw_pzq pzq vss 30f
-cw_s1 s1_a vss 40f
-cw_s1q s1q_a vss 40f
 .ends pavcsa_open
 
 * the channel, loops closed
