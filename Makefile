@@ -45,9 +45,11 @@ signoff: build layout
 	  echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
-# every testbench on the schematic core, for comparison with the extracted one
+# every testbench with every block from its netlist, for comparison with the extracted blocks
+BENCHES := $(shell awk '/^\[\[bench\]\]/ {getline; gsub(/name = |"/, ""); print}' $(CONFIG))
+
 schematic: build
-	signoff sim $(CONFIG) channel noise loops startup linearity shaper2 supply powerup hits --schematic --samples 20 -j 8 \
+	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 20 -j $(or $(JOBS),8) \
 	  --out build/schematic | tee build/schematic.log
 
 # each block's testbenches at the crossings, outside CI

@@ -8,7 +8,7 @@
 
 * The high-range Cf as the kit models it at this corner. The sizes must follow
 * core_cap and xcf5 in spice/core.spice, because the gain is judged against them.
-.param unit_w=12.6 trim_w=4.9
+.param unit_w=12.6 trim_w=4.4
 .param cf_high={sw_cap_mim_ca*(4*(unit_w + sw_cap_mim_dw*1e6)**2 + (trim_w + sw_cap_mim_dw*1e6)**2)}
 
 vsup vdd 0 {vdd}

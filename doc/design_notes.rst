@@ -670,6 +670,34 @@ Gain ratio low on the extracted core
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
+Input routed through the shared channel
+  The extracted input carried 280 fF of wiring, of which 15 fF went to ibcf,
+  12 fF to vgf, 9.5 fF to ibc, 9.3 fF to rd1, 7.6 fF to rep_f, 2.4 fF to pzq and
+  1.8 fF to the range lines. Its tracks ran through the routing channels of four
+  rows and up a metal4 bus beside the bias buses. The input now has its own
+  metal4 line right of the capacitor and triode arrays, over a vss metal3 plane
+  and between vss metal4 guards. It runs from the pin on the bottom edge to the
+  input device's gate bar. The low-range Cf unit reaches the line along a lane of
+  the same form over its row's channel. The low-range Mf unit and the switch xs1
+  each end their row beside the line, and the bias capacitors have a row of their
+  own, which clears the line's path. The extracted input now couples 0.05 fF to
+  vgf, 0.11 fF to rangeh and nothing to ibcf, ibc, pzq or rangeb. It keeps 4.6 fF
+  to rd1 and 6.9 fF to rep_f inside the common-centroid input device, and 47 fF
+  to d1 from the drain strap over the gates. Of its 298 fF, 235 fF goes to vss.
+  On the supply testbench at tt (extracted core, schematic other blocks), the
+  equivalent input charge fell from 26.4 to 23.2 e on the low range and from 21.0
+  to 19.2 e on the high range. The transfer from vdd to the output at 4 MHz fell
+  from 0.273 to 0.221 V/V on the low range and from 0.031 to 0.014 V/V on the
+  high range.
+
+Gain ratio high after the input was redrawn
+  The redrawn input raised the low-range gain by 1.5% at tt, and the channel
+  testbench then gave a gain ratio of 3.961 to 4.068 over the five corners, with
+  4.066 at tt, where the mismatch samples spread. xcf5 went from 53 to 43 fF
+  (w 4.9 to 4.4 um), which gives 3.933 to 4.040 over the corners. A first try
+  in the wrong direction (68 fF) gave 4.004 to 4.111. The core's own row reads
+  96.97 to 97.77% of the ideal high-range gain.
+
 Model
 -----
 

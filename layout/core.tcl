@@ -9,16 +9,20 @@ set bus_pitch 1.2
 set device_gap 2.2
 set stub_reach 0.6
 
-# Tracks stack upwards and buses leftwards in this order, which puts the input
-# between quiet nets and keeps pzq away from pz. A net that is not listed goes
-# last.
-set net_order {vss in vdd ibc ibcf vbnc vbncf vbpc pd0 pd0f pd1 pd2 vgf vgq pzq range
+# Tracks stack upwards and buses leftwards in this order, which keeps pzq away
+# from pz. A net that is not listed goes last. The input takes no track.
+set net_order {vss vdd ibc ibcf vbnc vbncf vbpc pd0 pd0f pd1 pd2 vgf vgq pzq range
     rangeb rangeh tmid cfh rep_f rep_a rd1 rfold rnx d1 fold csa_a csa_f nx pz}
 
 set y_cursor 0.0
 set stubs {}
 set tracks {}
 set rails {}
+
+# The input runs up its own shielded metal4 line at input_x, right of the
+# capacitor and triode arrays, and collects its terminals there.
+set input_x 280.0
+set input_points {}
 
 # reserve a vertical metal3 run
 proc claim {net x y0 y1} {
@@ -199,7 +203,11 @@ proc mos {name model w l nf drain gate source} {
         } else {
             rect m2 [expr {min($from, $end - 0.25)}] [expr {$bar_y - $bar / 2.0}] \
                 [expr {max($to, $end + 0.25)}] [expr {$bar_y + $bar / 2.0}]
-            rise $net $end $bar_y
+            if {$net eq "in"} {
+                lappend ::input_points [list m2 $end $bar_y]
+            } else {
+                rise $net $end $bar_y
+            }
         }
         incr parity
     }
@@ -262,9 +270,13 @@ proc mim {name w l top bottom} {
     set top_x [expr {$x - $half + 0.2 + $w / 2.0}]
     set top_y [expr {$plate_top + 1.6}]
     rect m4 [expr {$top_x - 0.3}] $y [expr {$top_x + 0.3}] [expr {$top_y + 0.3}]
-    via via3 $top_x $top_y
-    centred m3 $top_x $top_y 0.5 0.5
-    rise $top $top_x $top_y m3
+    if {$top eq "in"} {
+        lappend ::input_points [list m4 $top_x $top_y]
+    } else {
+        via via3 $top_x $top_y
+        centred m3 $top_x $top_y 0.5 0.5
+        rise $top $top_x $top_y m3
+    }
 
     # connect the bottom plate
     set bottom_x [expr {$x + $half / 2.0}]
@@ -357,14 +369,12 @@ proc input_pair {} {
     rect m2 [expr {$right - 0.2}] [expr {$via_y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     rise rep_f $right $y
 
-    # raise the drains and the CSA gate taps
+    # raise the drains
     foreach strip_x $replica_x {
         rise rd1 $strip_x $rd1_y
         rise d1 [expr {$strip_x - 4 * $pitch}] $d1_y
-        set gate_x [expr {$strip_x + 4 * $pitch}]
-        via via1 $gate_x $gate_y
-        rise in $gate_x $gate_y
     }
+    lappend ::input_points [list m1 $left_strip $gate_y]
     row_grow [expr {$x + $half + 1.6}] [expr {$gate_y + 0.3}] [expr {$y + $ring}]
 }
 
@@ -403,6 +413,87 @@ proc buses {} {
         set bus_x [expr {$bus_x - $bus_pitch}]
     }
     return $found
+}
+
+# move the row on to x, leaving the gap empty
+proc skip_to {x} {
+    global row
+    if {$row(x) > $x} {error "row is already at x = $row(x) um, past $x um"}
+    set row(x) $x
+}
+
+# Draw the input as one metal4 line up from its pin at the bottom edge, with a
+# vss metal3 plane under it and vss metal4 guards beside it. The low range
+# capacitor reaches it along a lane of the same form over its channel. Metal2
+# and metal1 terminals join through holes in the plane.
+proc input_line {} {
+    global input_x input_points input_lane stubs
+    set bottom -3.0
+    set lane_points [lsearch -all -inline -index 0 $input_points m4]
+    set joins [lsearch -all -inline -index 0 $input_points m2]
+    set gate [lsearch -inline -index 0 $input_points m1]
+    if {[llength $lane_points] != 1 || [llength $joins] != 2 || $gate eq ""} {
+        error "input terminals found: $input_points"
+    }
+    lassign $gate kind gate_x gate_y
+    set top [expr {$gate_y + 0.4}]
+
+    # check the column against other metal3 runs
+    foreach stub $stubs {
+        lassign $stub net x y0 y1
+        if {abs($x - $input_x) < 2.6 && $y0 < $top + 0.4 && $bottom < $y1 + 0.4} {
+            error "input line at x = $input_x um meets the metal3 run of $net at x = $x um"
+        }
+    }
+
+    # line and lane
+    wire m4 0.8 $input_x $bottom $input_x $gate_y
+    lassign [lindex $lane_points 0] kind lane_x lane_y
+    wire m4 0.6 $lane_x $lane_y $lane_x $input_lane
+    wire m4 0.8 $lane_x $input_lane $input_x $input_lane
+
+    # plane under the line, with holes at the joins
+    set holes {}
+    foreach join $joins {lappend holes [lindex $join 2]}
+    set from [expr {$bottom - 0.5}]
+    foreach hole [lsort -real $holes] {
+        rect m3 [expr {$input_x - 1.9}] $from [expr {$input_x + 1.9}] [expr {$hole - 0.8}]
+        set from [expr {$hole + 0.8}]
+    }
+    rect m3 [expr {$input_x - 1.9}] $from [expr {$input_x + 1.9}] [expr {$gate_y - 0.9}]
+    rect m3 [expr {$lane_x + 0.8}] [expr {$input_lane - 1.9}] $input_x [expr {$input_lane + 2.1}]
+
+    # guards, tied down to the plane
+    set guard_top [expr {$gate_y - 1.2}]
+    foreach {x0 y0 x1 y1} [list \
+        [expr {$input_x - 1.4}] $bottom [expr {$input_x - 1.4}] [expr {$input_lane - 1.4}] \
+        [expr {$input_x - 1.4}] [expr {$input_lane + 1.4}] [expr {$input_x - 1.4}] $guard_top \
+        [expr {$input_x + 1.4}] $bottom [expr {$input_x + 1.4}] $guard_top \
+        [expr {$lane_x + 1.0}] [expr {$input_lane - 1.4}] [expr {$input_x - 1.4}] [expr {$input_lane - 1.4}] \
+        [expr {$lane_x + 1.0}] [expr {$input_lane + 1.4}] [expr {$input_x - 1.4}] [expr {$input_lane + 1.4}]] {
+        wire m4 0.6 $x0 $y0 $x1 $y1
+    }
+    for {set y [expr {$bottom + 1.0}]} {$y < $guard_top - 0.5} {set y [expr {$y + 6.0}]} {
+        set clear 1
+        foreach hole $holes {if {abs($y - $hole) < 1.4} {set clear 0}}
+        if {abs($y - $input_lane) < 2.0} {set clear 0}
+        if {$clear} {foreach side {-1.4 1.4} {via via3 [expr {$input_x + $side}] $y}}
+    }
+    for {set x [expr {$lane_x + 2.0}]} {$x < $input_x - 2.5} {set x [expr {$x + 6.0}]} {
+        foreach side {-1.4 1.4} {via via3 $x [expr {$input_lane + $side}]}
+    }
+
+    # join the switch and the triode unit on metal2, the input device's gates
+    # on metal1
+    foreach join $joins {
+        lassign $join kind x y
+        if {$x > $input_x - 2.5} {error "input terminal at x = $x um is too close to the line"}
+        wire m2 0.4 $x $y $input_x $y
+        stack m2 m4 $input_x $y
+    }
+    rect m1 [expr {$input_x - 0.3}] [expr {$gate_y - 0.2}] $gate_x [expr {$gate_y + 0.2}]
+    stack m1 m4 $input_x $gate_y
+    pin in m4 $input_x [expr {$bottom + 0.5}]
 }
 
 # label a port on its bus or single track
@@ -447,16 +538,23 @@ proc draw {} {
             mim $name[dict get $counter $name] 12.6 12.6 $top $bottom
         }
         row_end
+
+        # Leave a lane over the low range unit's channel for the input.
+        if {"A" in $line} {
+            set ::input_lane $::y_cursor
+            set ::y_cursor [expr {$::y_cursor + 3.2}]
+        }
     }
 
     # Feedback, pole-zero and replica triode units on a plan that is symmetric
-    # about its centre. A is the low range Mf unit, F the high range ones.
+    # about its centre. A is the low range Mf unit, F the high range ones. A
+    # ends its row, so that its input end meets the input line.
     puts "core: triode units"
     set plan {
         F B P Q
-        B Q A P
+        B Q P A
         Q P P Q
-        P F Q B
+        F P Q B
         Q P B F
     }
     set nets {A {csa_f vgf in} F {csa_f vgf cfh} B {vgf vgf rep_f} P {csa_f vgf pz} Q {rep_f vgq pzq}}
@@ -487,17 +585,14 @@ proc draw {} {
     mos xb8 nfet_01v8 2 10 1 pd1 ibcf vss
     mos xi1n nfet_01v8 0.5 0.15 1 rangeb range vss
     mos xi2n nfet_01v8 0.5 0.15 1 rangeh rangeb vss
-    mos xs1 nfet_01v8 6 0.15 1 in rangeh tmid
     mos xs2 nfet_01v8 6 0.15 1 cfh rangeh tmid
     mos xs3 nfet_01v8 1 0.15 1 rep_f rangeb tmid
-    mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
-    mos xcn1 nfet_01v8 20 10 36 vss ibcf vss
-    mos xcq nfet_01v8 10 10 2 vss vgq vss
-    mos xct nfet_01v8 10 10 3 vss ptime vss
     mos xi3n nfet_01v8 0.5 0.15 1 pon ptime vss
     mos xsn nfet_01v8 1 0.15 1 ibc pon ibcf
     mos xsp nfet_01v8 1 0.15 1 pd0 pon pd0f
     mos xsc nfet_01v8 1 0.15 1 vbnc pon vbncf
+    skip_to [expr {$::input_x - 9.0}]
+    mos xs1 nfet_01v8 6 0.15 1 tmid rangeh in
     row_end
 
     puts "core: input devices and sinks"
@@ -505,13 +600,14 @@ proc draw {} {
     mos xm5 nfet_01v8 20 4 24 nx ibcf vss
     mos xm4 nfet_01v8 20 0.5 9 nx vbnc csa_a
     mos xm6 nfet_01v8 20 0.15 32 fold vbncf d1
+    mim xcr 22 22 rep_a vss
+    mim xcc3 27 27 csa_a vss
+    mim xcf5 4.4 4.4 cfh csa_f
+    skip_to [expr {$::input_x + 4.0}]
     input_pair
     mos xr6 nfet_01v8 8 0.15 8 rfold vbncf rd1
     mos xr4 nfet_01v8 9 0.5 2 rnx vbnc rep_a
     mos xr5 nfet_01v8 12 4 4 rnx ibcf vss
-    mim xcr 22 22 rep_a vss
-    mim xcc3 27 27 csa_a vss
-    mim xcf5 4.9 4.9 cfh csa_f
     row_end
 
     puts "core: sources and cascodes"
@@ -550,6 +646,14 @@ proc draw {} {
     mos xi2p pfet_01v8 1 0.15 1 rangeh rangeb vddr
     row_end
 
+    puts "core: bias capacitors"
+    row_begin vss
+    mos xcc1 nfet_01v8 15 10 4 vss vbncf vss
+    mos xcn1 nfet_01v8 20 10 36 vss ibcf vss
+    mos xcq nfet_01v8 10 10 2 vss vgq vss
+    mos xct nfet_01v8 10 10 3 vss ptime vss
+    row_end
+
     # Each filter sits on a rail of its output, in a well of its own.
     puts "core: bias filters"
     foreach {prefix count input gate output} {
@@ -567,9 +671,12 @@ proc draw {} {
         row_end
     }
 
+    puts "core: input line"
+    input_line
+
     puts "core: buses and labels"
     set found [buses]
-    foreach port {vdd vss ibc in csa_a csa_f rep_a rep_f pz pzq range} {label_port $port $found}
+    foreach port {vdd vss ibc csa_a csa_f rep_a rep_f pz pzq range} {label_port $port $found}
 }
 
 build_cell core draw

@@ -127,7 +127,7 @@ xs3 tmid rangeb rep_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xcf2 cfh csa_f core_cap
 xcf3 cfh csa_f core_cap
 xcf4 cfh csa_f core_cap
-xcf5 cfh csa_f sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 53 fF, centres the gain ratio against the low range's slower rise and the input-to-csa_f wiring
+xcf5 cfh csa_f sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ 43 fF, centres the gain ratio against the low range's slower rise and the wiring of the shielded input
 
 * high range, three Mf units beside their Cf units
 * Keep the gates on vgf and switch these units through the T-switch too. Turning
