@@ -43,6 +43,23 @@ class OperatingPoint(unittest.TestCase):
         self.assertNotEqual(errors(text), [])
         self.assertEqual(len([line for line in text.splitlines() if line.startswith("op_vbg =")]), 0)
 
+    def test_shaper2_at_rest_passes(self):
+        print("opcheck: shaper2 dividers at the rest levels", flush=True)
+        text = run_deck("opcheck_shaper2_rest.sp")
+        self.assertEqual(errors(text), [])
+        self.assertAlmostEqual(value(text, "op_inp"), 0.6, delta=1e-6)
+        self.assertAlmostEqual(value(text, "op_supply_ma"), 0.78, delta=1e-6)
+
+    def test_shaper2_outputs_apart_fail(self):
+        print("opcheck: shaper2 outputs at 1.2 and 0.6 V", flush=True)
+        text = run_deck("opcheck_shaper2_swapped.sp")
+        self.assertTrue(has_error(text, "not shaper2 at rest"))
+
+    def test_shaper2_on_channel_current_fails(self):
+        print("opcheck: shaper2 mode on 4.2 mA", flush=True)
+        text = run_deck("opcheck_shaper2_channel.sp")
+        self.assertTrue(has_error(text, "not shaper2 at rest"))
+
 
 if __name__ == "__main__":
     unittest.main()
