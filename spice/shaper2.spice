@@ -61,12 +61,6 @@ XMCNn outn_a vcn sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11
 XMSFn sinkn ib2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=4 ad=15.08 as=15.08 pd=106.32 ps=106.32
 XMSCn sinkn cmfb_f vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire loads
-Cw_vgp vgp vss 30f
-Cw_vgn vgn vss 30f
-Cw_outp_a outp_a vss 50f
-Cw_outn_a outn_a vss 50f
-
 * common-mode sense
 XRSP outp_f sense vss sky130_fd_pr__res_high_po w=0.35 l=1004.1 $ 1 MOhm legs load the outputs little
 XRSN outn_f sense vss sky130_fd_pr__res_high_po w=0.35 l=1004.1
