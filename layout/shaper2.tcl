@@ -421,6 +421,10 @@ proc ota {} {
     foreach side {1 -1} {
         set outer [mos xminp_[expr {$side > 0 ? "r" : "l"}] nfet_01v8_lvt 16 0.5 12 [expr {$side * 20.025}] 60]
         set inner [mos xminn_[expr {$side > 0 ? "r" : "l"}] nfet_01v8_lvt 16 0.5 12 [expr {$side * 6.675}] 60]
+        # Keep the pair's drain and source straps narrow over the fingers,
+        # because each um of strap adds gate coupling to the virtual grounds.
+        dict set outer bar 0.5
+        dict set inner bar 0.5
         bar $outer 1
         bar $inner 1
         up [expr {$side * 21.605}] [bar $outer 0] 86
@@ -428,7 +432,7 @@ proc ota {} {
         up [expr {$side * 20.025}] [dict get $outer gate_y] 82.4
         up [expr {$side * 6.675}] [dict get $inner gate_y] 80
     }
-    m2h 64.785 -24.765 24.765 2.0
+    m2h 64.785 -24.765 24.765 0.5
     m4h 80 -6.675 70.76
     m4h 82.4 20.025 -70.76
 
