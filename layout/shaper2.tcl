@@ -138,9 +138,11 @@ proc diode {device} {
     return $strip
 }
 
-# Poly resistor of two series segments (a U) with its terminals on the open
-# side. open 1 puts them at the top and the guard contacts at the bottom.
-# Returns the terminals' x on the left and right and their y.
+# Poly resistor of series segments with its terminals on the open side. open
+# 1 puts them at the top and the guard contacts at the bottom. Returns the
+# terminals' x on the left and right and their y. The 1 and 2 um widths come
+# from the 1p41 and 2p85 generators, which draw any width and extract as
+# res_high_po of that width.
 proc ures {name w l segments x rail open} {
     set kind [dict get {0.35 0p35 1 1p41 2 2p85} $w]
     set contacts [expr {$open > 0 ? "viagb" : "viagt"}]
