@@ -670,6 +670,48 @@ Gain ratio low on the extracted core
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
+Shaper2 layout
+--------------
+
+Wire loads refused by LVS
+  The netlist carried estimated wire loads (30 fF on vgp and vgn, 50 fF on
+  outp_a and outn_a) as ideal capacitors, which LVS refuses, so they were dropped
+  once the block was drawn. Extraction now gives 80 fF on vgn, 82 fF on vgp and
+  51 to 55 fF on the amplifier outputs.
+
+Spacing and area errors in the first drawing
+  The first drawing broke m2.2 in 18 places and m3.6 in 32 places in KLayout.
+  The source strap of each bridge pfet started 0.1 um from its drain's via pad,
+  because a wire runs half its width past its end point. A via2 placed straight
+  on a via3 at the spines leaves 0.125 um2 of metal3. The strap now starts at its
+  strip, and every stacked via uses stack, whose 0.5 um pad holds the area rule.
+  Both decks are clean.
+
+Damping row at a fixed code
+  The block's row first read the damping at code 3 with limits of 0.76 to 0.84.
+  At the fast corners code 3 puts the poles at 8.0 to 8.6 MHz, where the OTA's
+  own lag weighs more, and the schematic already read 0.733 at ff_hot. The
+  testbench now trims as the channel does, to the code whose natural frequency
+  lies nearest 6.3 MHz, and the limits come from the plan's pole set with only
+  the damping changed: 0.72 gives 0.5% undershoot and 0.87 a 0.5% tail 250 ns
+  after the peak, half of each channel limit. On the schematic the row reads
+  0.755 (ff_hot) to 0.836 (ss_cold).
+
+Damping lower after extraction
+  shaper2's own testbench (shaper2_poles) read a damping of 0.792 and 6.49 MHz at
+  code 3 and tt on the schematic, and 0.768 and 6.27 MHz on the extracted block.
+  Of the 80 fF on vgn, 17 fF to foldp and 16 fF to tail lie inside the input pair,
+  between its gate fingers and the generator's strips. Narrowing the pair's
+  drain and source straps from 2 to 0.5 um moved the damping by 0.0001 only, so
+  the loss is left in. Over the five corners at the trimmed code the extracted
+  block reads 0.734 (ff_hot) to 0.807 (ss_cold), inside 0.72 to 0.87
+  (``signoff run signoff/shaper2.toml``).
+
+Trim code at typical moved on extraction
+  With the core and shaper2 both extracted, the channel testbench at tt trims to
+  code 2 instead of 3, because the extracted pole pair is 3.4% slower. Every row
+  of that run holds, with an error of 4.95% against 6.05% on the schematic.
+
 Model
 -----
 

@@ -101,20 +101,24 @@ The core alone has its own configuration, `signoff/core.toml`, of kind analog. O
 
 ![core layout](doc/core_layout.png)
 
+shaper2 is drawn too, with its two halves as mirror images about the vertical axis: the input pair, the fold sources and the fixed sinks in common-centroid rows at the centre, each half's T networks and trim banks at its side, and the common-mode sense resistors and the loop zero above the amplifier. Its own configuration, `signoff/shaper2.toml`, holds one row on shaper2 alone: the damping of its pole pair from an .ac run with ideal inputs and bias, at the code whose natural frequency lies nearest 6.3 MHz (limit 0.72 to 0.87, intended 0.80). A run of that configuration on this branch, outside CI, ended in SIGNOFF PASS with 0.734 (ff_hot) to 0.807 (ss_cold) on the extracted block, and caught its planted fault, the left sense resistor with its terminals swapped, in LVS. The drawn shaper2 is 280 by 305 um. The channel's configuration now simulates shaper2 from its extraction, and the table above predates that.
+
+![shaper2 layout](doc/shaper2_layout.png)
+
 Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
 
 The datasheet for a designer who places this channel is `doc/datasheet.rst`, with its plots.
 
 ## Using it
 
-You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS today. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing.
+You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. The channel's and the core's configurations ended in SIGNOFF PASS on the CI run above, before shaper2 was drawn. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
-| `make layout` | draws the core in Magic into `build/layout/core.gds` |
+| `make layout` | draws the core and shaper2 in Magic into `build/layout/` |
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
@@ -139,10 +143,10 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference with its bandgap, disc), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, shaper2's pole pair on its own, core, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
-| layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
+| layout/ | the Magic scripts that draw the core and shaper2 from the PDK's device generators, their shared drawing primitives, and the script that renders their pictures |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
 | tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml and shaper2.toml for the drawn blocks), the locked limits and the pending list |
 | doc/ | the datasheet and its plots with their script (plots.py), the model's records, design notes, the design review table, the crossings table and the layout picture |
