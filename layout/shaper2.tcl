@@ -186,7 +186,7 @@ proc mim {name w x y {flip 0}} {
 # trim bank of one half: units stacked upwards from y, top plates on a metal4
 # spine at x, each switch beside its unit on the outer side. side is 1 on the
 # right half. bridge 1 puts a transmission gate to vg on each unit.
-proc bank {prefix side x y top sizes switches bridge vg} {
+proc bank {prefix side x y sizes switches bridge} {
     global control_x
     set flip [expr {$side < 0}]
     set bottom_y $y
@@ -294,7 +294,7 @@ proc networks {side names} {
     via via3 $turn $ri_y
     m3v $turn $ri_y 70
     via via3 $turn 70
-    set top [bank ${prefix}xcn $side $bank_x 6 $shunt_in {15.77 6.76 9.62 13.67} {2 4 8} 0 ""]
+    bank ${prefix}xcn $side $bank_x 6 {15.77 6.76 9.62 13.67} {2 4 8} 0
     m4v $bank_x 58 70 0.6
     m4h 70 $turn $bank_x
 
@@ -306,14 +306,14 @@ proc networks {side names} {
 
     # shunt node of the bridged T
     foreach term [list $mid_in $mid_out] {stack m2 m4 $term $rf_y}
-    bank ${prefix}xcs $side $bank_x 97 $shunt_fb {7.84 3.59 5.13 7.33} {1 2 4} 0 ""
+    bank ${prefix}xcs $side $bank_x 97 {7.84 3.59 5.13 7.33} {1 2 4} 0
     m4h $rf_y $mid_in $bank_x
 
     # feedback output up to the top edge, to the bridge bank and the sense
     via via2 $fb_x $rf_y
     m3v $fb_x $rf_y 280
     pin $feedback m3 $fb_x 279.5
-    set bridge_top [bank ${prefix}xcb $side $bank_x 131 $feedback {8.71 2.55 3.65 5.23} {1 1 1} 1 $gate]
+    set bridge_top [bank ${prefix}xcb $side $bank_x 131 {8.71 2.55 3.65 5.23} {1 1 1} 1]
     via via3 $fb_x 150
     m4h 150 $fb_x $bank_x
     via via3 $fb_x 186
@@ -423,8 +423,7 @@ proc ota {} {
     foreach side {1 -1} {
         set outer [mos xminp_[expr {$side > 0 ? "r" : "l"}] nfet_01v8_lvt 16 0.5 12 [expr {$side * 20.025}] 60]
         set inner [mos xminn_[expr {$side > 0 ? "r" : "l"}] nfet_01v8_lvt 16 0.5 12 [expr {$side * 6.675}] 60]
-        # Keep the pair's drain and source straps narrow over the fingers,
-        # because each um of strap adds gate coupling to the virtual grounds.
+        # narrow straps over the pair's fingers
         dict set outer bar 0.5
         dict set inner bar 0.5
         bar $outer 1
@@ -607,8 +606,8 @@ proc draw {} {
     }
 
     puts "shaper2: networks"
-    networks 1 {prefix xn input inn shunt_in nn shunt_fb mn feedback outp_f gate vgn lane_y 80.0}
-    networks -1 {prefix xp input inp shunt_in np shunt_fb mp feedback outn_f gate vgp lane_y 82.4}
+    networks 1 {prefix xn input inn feedback outp_f lane_y 80.0}
+    networks -1 {prefix xp input inp feedback outn_f lane_y 82.4}
     ota
 
     puts "shaper2: supply labels"
