@@ -294,8 +294,8 @@ proc networks {side names} {
     via via3 $turn $ri_y
     m3v $turn $ri_y 70
     via via3 $turn 70
-    bank ${prefix}xcn $side $bank_x 6 {15.77 6.76 9.62 13.67} {2 4 8} 0
-    m4v $bank_x 58 70 0.6
+    set shunt_top [bank ${prefix}xcn $side $bank_x 6 {15.41 6.61 9.4 13.36} {2 4 8} 0]
+    m4v $bank_x [expr {$shunt_top - 2.0}] 70 0.6
     m4h 70 $turn $bank_x
 
     # virtual ground from both T networks and the bridge bank
@@ -306,14 +306,14 @@ proc networks {side names} {
 
     # shunt node of the bridged T
     foreach term [list $mid_in $mid_out] {stack m2 m4 $term $rf_y}
-    bank ${prefix}xcs $side $bank_x 97 {7.84 3.59 5.13 7.33} {1 2 4} 0
+    bank ${prefix}xcs $side $bank_x 97 {7.66 3.51 5.01 7.16} {1 2 4} 0
     m4h $rf_y $mid_in $bank_x
 
     # feedback output up to the top edge, to the bridge bank and the sense
     via via2 $fb_x $rf_y
     m3v $fb_x $rf_y 280
     pin $feedback m3 $fb_x 279.5
-    set bridge_top [bank ${prefix}xcb $side $bank_x 131 {8.71 2.55 3.65 5.23} {1 1 1} 1]
+    set bridge_top [bank ${prefix}xcb $side $bank_x 131 {8.51 2.49 3.57 5.11} {1 1 1} 1]
     via via3 $fb_x 150
     m4h 150 $fb_x $bank_x
     via via3 $fb_x 186

@@ -94,27 +94,30 @@ XINV2B tpb2 tpd2 vdd vss pavcsa_inv
 * the OTA's input capacitance does not scale. The poles then move in 8% steps
 * with a damping of 0.80 at every code. Every MIM part is 4% under those values,
 * which brought the trim back to code 3 at tt once shaper1 ran at half current.
+* The drawn block's wiring slowed the poles by 3.4%, and the low-range peaking
+* time at ss_hot rose past 80.5 ns at code 0, so every MIM part is a further
+* 4.5% smaller in area.
 
 * input T into vgp
 XRIp1 inp np vss sky130_fd_pr__res_high_po w=2 l=178.98 $ wide for matching
 XRIp2 np vgp vss sky130_fd_pr__res_high_po w=2 l=178.98
-XCNp np vss tpd0 tpd1 tpd2 shaper2_shunt s=15.77 s0=6.76 s1=9.62 s2=13.67 w0=2 w1=4 w2=8
+XCNp np vss tpd0 tpd1 tpd2 shaper2_shunt s=15.41 s0=6.61 s1=9.4 s2=13.36 w0=2 w1=4 w2=8 $ 4.5% down for the drawn wiring
 
 * bridged T from outn_f into vgp
 XRFp1 outn_f mp vss sky130_fd_pr__res_high_po w=1 l=306.84
 XRFp2 mp vgp vss sky130_fd_pr__res_high_po w=1 l=306.84
-XCSp mp vss tpd0 tpd1 tpd2 shaper2_shunt s=7.84 s0=3.59 s1=5.13 s2=7.33 w0=1 w1=2 w2=4
-XCBp outn_f vgp vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.71 s0=2.55 s1=3.65 s2=5.23
+XCSp mp vss tpd0 tpd1 tpd2 shaper2_shunt s=7.66 s0=3.51 s1=5.01 s2=7.16 w0=1 w1=2 w2=4 $ 4.5% down for the drawn wiring
+XCBp outn_f vgp vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.51 s0=2.49 s1=3.57 s2=5.11 $ 4.5% down for the drawn wiring
 
 * input T into vgn
 XRIn1 inn nn vss sky130_fd_pr__res_high_po w=2 l=178.98
 XRIn2 nn vgn vss sky130_fd_pr__res_high_po w=2 l=178.98
-XCNn nn vss tpd0 tpd1 tpd2 shaper2_shunt s=15.77 s0=6.76 s1=9.62 s2=13.67 w0=2 w1=4 w2=8
+XCNn nn vss tpd0 tpd1 tpd2 shaper2_shunt s=15.41 s0=6.61 s1=9.4 s2=13.36 w0=2 w1=4 w2=8 $ 4.5% down for the drawn wiring
 
 * bridged T from outp_f into vgn
 XRFn1 outp_f mn vss sky130_fd_pr__res_high_po w=1 l=306.84
 XRFn2 mn vgn vss sky130_fd_pr__res_high_po w=1 l=306.84
-XCSn mn vss tpd0 tpd1 tpd2 shaper2_shunt s=7.84 s0=3.59 s1=5.13 s2=7.33 w0=1 w1=2 w2=4
-XCBn outp_f vgn vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.71 s0=2.55 s1=3.65 s2=5.23
+XCSn mn vss tpd0 tpd1 tpd2 shaper2_shunt s=7.66 s0=3.51 s1=5.01 s2=7.16 w0=1 w1=2 w2=4 $ 4.5% down for the drawn wiring
+XCBn outp_f vgn vdd vss tpd0 tpd1 tpd2 tpb0 tpb1 tpb2 shaper2_bridge s=8.51 s0=2.49 s1=3.57 s2=5.11 $ 4.5% down for the drawn wiring
 
 .ends shaper2
