@@ -694,8 +694,8 @@ Damping row at a fixed code
   testbench now trims as the channel does, to the code whose natural frequency
   lies nearest 6.3 MHz, and the limits come from the plan's pole set with only
   the damping changed: 0.72 gives 0.5% undershoot and 0.87 a 0.5% tail 250 ns
-  after the peak, half of each channel limit. On the schematic the row reads
-  0.755 (ff_hot) to 0.836 (ss_cold).
+  after the peak, half of each channel limit. On the schematic, before the
+  resize below, the row read 0.755 (ff_hot) to 0.836 (ss_cold).
 
 Damping lower after extraction
   shaper2's own testbench (shaper2_poles) read a damping of 0.792 and 6.49 MHz at
@@ -703,14 +703,24 @@ Damping lower after extraction
   Of the 80 fF on vgn, 17 fF to foldp and 16 fF to tail lie inside the input pair,
   between its gate fingers and the generator's strips. Narrowing the pair's
   drain and source straps from 2 to 0.5 um moved the damping by 0.0001 only, so
-  the loss is left in. Over the five corners at the trimmed code the extracted
-  block reads 0.734 (ff_hot) to 0.807 (ss_cold), inside 0.72 to 0.87
-  (``signoff run signoff/shaper2.toml``).
+  the loss is left in.
+
+Low-range peaking time past its limit at ss_hot
+  With the core and shaper2 both extracted, the channel testbench at the five
+  corners gave a low-range peaking time of 81.05 ns at ss_hot, where the trim
+  already sits at code 0, and a worst error of 15.8%. The extracted pole pair is
+  3.4% slower than the schematic's. Every MIM part of the networks is now 4.5%
+  smaller in area, which gives 79.90 ns and 14.1% there, with every row of the
+  channel, loops and shaper2 testbenches met at the five corners. The faster
+  parts lower the damping further, so the block's own row reads 0.728 (ff_hot)
+  to 0.792 (ss_cold) extracted and 0.745 to 0.821 on the schematic, inside 0.72
+  to 0.87 (``signoff run signoff/shaper2.toml``).
 
 Trim code at typical moved on extraction
-  With the core and shaper2 both extracted, the channel testbench at tt trims to
-  code 2 instead of 3, because the extracted pole pair is 3.4% slower. Every row
-  of that run holds, with an error of 4.95% against 6.05% on the schematic.
+  With the core and shaper2 both extracted and the resized parts, the channel
+  testbench at tt still trims to code 2, because code 3 peaks at 73.2 ns. The
+  schematic trims to code 3 (70.4 ns). Both hold every row, with a worst error of
+  7.79% extracted and 4.08% on the schematic.
 
 Model
 -----

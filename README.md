@@ -101,7 +101,7 @@ The core alone has its own configuration, `signoff/core.toml`, of kind analog. O
 
 ![core layout](doc/core_layout.png)
 
-shaper2 is drawn too, with its two halves as mirror images about the vertical axis: the input pair, the fold sources and the fixed sinks in common-centroid rows at the centre, each half's T networks and trim banks at its side, and the common-mode sense resistors and the loop zero above the amplifier. Its own configuration, `signoff/shaper2.toml`, holds one row on shaper2 alone: the damping of its pole pair from an .ac run with ideal inputs and bias, at the code whose natural frequency lies nearest 6.3 MHz (limit 0.72 to 0.87, intended 0.80). A run of that configuration on this branch, outside CI, ended in SIGNOFF PASS with 0.734 (ff_hot) to 0.807 (ss_cold) on the extracted block, and caught its planted fault, the left sense resistor with its terminals swapped, in LVS. The drawn shaper2 is 280 by 305 um. The channel's configuration now simulates shaper2 from its extraction, and the table above predates that.
+shaper2 is drawn too, with its two halves as mirror images about the vertical axis: the input pair, the fold sources and the fixed sinks in common-centroid rows at the centre, each half's T networks and trim banks at its side, and the common-mode sense resistors and the loop zero above the amplifier. Its own configuration, `signoff/shaper2.toml`, holds one row on shaper2 alone: the damping of its pole pair from an .ac run with ideal inputs and bias, at the code whose natural frequency lies nearest 6.3 MHz (limit 0.72 to 0.87, intended 0.80). A run of that configuration on this branch, outside CI, ended in SIGNOFF PASS with 0.728 (ff_hot) to 0.792 (ss_cold) on the extracted block, and caught its planted fault, the left sense resistor with its terminals swapped, in LVS. The drawn shaper2 is 280 by 305 um. The channel's configuration now simulates shaper2 from its extraction, and the table above predates that.
 
 ![shaper2 layout](doc/shaper2_layout.png)
 
