@@ -698,6 +698,58 @@ Gain ratio high after the input was redrawn
   in the wrong direction (68 fF) gave 4.004 to 4.111. The core's own row reads
   96.97 to 97.77% of the ideal high-range gain.
 
+Shaper2 layout
+--------------
+
+Wire loads refused by LVS
+  The netlist carried estimated wire loads (30 fF on vgp and vgn, 50 fF on
+  outp_a and outn_a) as ideal capacitors, which LVS refuses, so they were dropped
+  once the block was drawn. Extraction now gives 80 fF on vgn, 82 fF on vgp and
+  51 to 55 fF on the amplifier outputs.
+
+Spacing and area errors in the first drawing
+  The first drawing broke m2.2 in 18 places and m3.6 in 32 places in KLayout.
+  The source strap of each bridge pfet started 0.1 um from its drain's via pad,
+  because a wire runs half its width past its end point. A via2 placed straight
+  on a via3 at the spines leaves 0.125 um2 of metal3. The strap now starts at its
+  strip, and every stacked via uses stack, whose 0.5 um pad holds the area rule.
+  Both decks are clean.
+
+Damping row at a fixed code
+  The block's row first read the damping at code 3 with limits of 0.76 to 0.84.
+  At the fast corners code 3 puts the poles at 8.0 to 8.6 MHz, where the OTA's
+  own lag weighs more, and the schematic already read 0.733 at ff_hot. The
+  testbench now trims as the channel does, to the code whose natural frequency
+  lies nearest 6.3 MHz, and the limits come from the plan's pole set with only
+  the damping changed: 0.72 gives 0.5% undershoot and 0.87 a 0.5% tail 250 ns
+  after the peak, half of each channel limit. On the schematic, before the
+  resize below, the row read 0.755 (ff_hot) to 0.836 (ss_cold).
+
+Damping lower after extraction
+  shaper2's own testbench (shaper2_poles) read a damping of 0.792 and 6.49 MHz at
+  code 3 and tt on the schematic, and 0.768 and 6.27 MHz on the extracted block.
+  Of the 80 fF on vgn, 17 fF to foldp and 16 fF to tail lie inside the input pair,
+  between its gate fingers and the generator's strips. Narrowing the pair's
+  drain and source straps from 2 to 0.5 um moved the damping by 0.0001 only, so
+  the loss is left in.
+
+Low-range peaking time past its limit at ss_hot
+  With the core and shaper2 both extracted, the channel testbench at the five
+  corners gave a low-range peaking time of 81.05 ns at ss_hot, where the trim
+  already sits at code 0, and a worst error of 15.8%. The extracted pole pair is
+  3.4% slower than the schematic's. Every MIM part of the networks is now 4.5%
+  smaller in area, which gives 79.90 ns and 14.1% there, with every row of the
+  channel, loops and shaper2 testbenches met at the five corners. The faster
+  parts lower the damping further, so the block's own row reads 0.728 (ff_hot)
+  to 0.792 (ss_cold) extracted and 0.745 to 0.821 on the schematic, inside 0.72
+  to 0.87 (``signoff run signoff/shaper2.toml``).
+
+Trim code at typical moved on extraction
+  With the core and shaper2 both extracted and the resized parts, the channel
+  testbench at tt still trims to code 2, because code 3 peaks at 73.2 ns. The
+  schematic trims to code 3 (70.4 ns). Both hold every row, with a worst error of
+  7.79% extracted and 4.08% on the schematic.
+
 Model
 -----
 
