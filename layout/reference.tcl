@@ -461,6 +461,18 @@ proc bandgap {} {
     route $x $y $x 125.5 179.4 125.5 179.4 $y1
 }
 
+# start-up kick device beside the left cascode, its gate on sense
+proc kick {} {
+    mos xpkick pfet_01v8 1 1 sense {vdd nbias} 264 92
+    lassign [at xpkick nbias right] x0 y0
+    lassign [at xpleft_cas nbias] x1 y1
+    wire m2 0.4 $x0 $y1 $x1 $y1
+    lassign [at xpkick vdd] x y
+    drop $x $y 92
+    lassign [at xpkick sense] x y
+    route $x $y 262.4 $y 262.4 [lindex [at xpmirror4 sense] 1]
+}
+
 proc beta_multiplier {} {
     puts "reference: beta multiplier"
 
@@ -497,8 +509,7 @@ proc beta_multiplier {} {
         mos xpmirror$row pfet_01v8_lvt 8 8 pbias $strips 262 [expr {26 + 13 * $row}] 1
     }
 
-    # cascodes and the kick device
-    mos xpkick pfet_01v8 1 1 sense {vdd nbias} 264 92
+    # cascodes
     set x 271.0
     foreach {name mid out nf} {xpleft_cas left_mid nbias 4 xpright_cas right_mid pbias 4
             xpibc_cas ibc_mid ibc 8 xpib1_cas ib1_mid ib1 4 xpib1q_cas ib1q_mid ib1q 4
@@ -553,8 +564,6 @@ proc beta_multiplier {} {
     }
     lassign [at xnpull vss right] x y
     drop $x $y 6
-    lassign [at xpkick vdd] x y
-    drop $x $y 92
     lassign [at xpcas_diode vdd right] x y
     drop $x $y 92
 
@@ -577,10 +586,7 @@ proc beta_multiplier {} {
     via via1 $x [expr {$beta_top}]
     route 424.5 $y0 424.5 $y1 424.5 $beta_top $x $beta_top
 
-    # nbias from the left cascode and the kick device to the pair's gates
-    lassign [at xpkick nbias right] x0 y0
-    lassign [at xpleft_cas nbias] x1 y1
-    wire m2 0.4 $x0 $y1 $x1 $y1
+    # nbias from the left cascode to the pair's gates
     lassign [at xpleft_cas nbias right] x y
     set ys [list $y]
     foreach device {xnbeta1 xnbeta3} {lappend ys [lindex [at $device nbias] 1]}
@@ -619,10 +625,9 @@ proc beta_multiplier {} {
         column $mid $x $y {xpmirror1 xpmirror2 xpmirror3 xpmirror4}
     }
 
-    # sense from the mirror to the pull-down and the kick gate
-    lassign [at xpkick sense] x y
-    route $x $y 262.4 $y
-    column sense 262.4 $y {xpmirror1 xpmirror2 xpmirror3 xpmirror4 xnpull}
+    # sense from the mirror to the pull-down
+    column sense 262.4 [lindex [at xnpull sense] 1] {xpmirror1 xpmirror2 xpmirror3 xpmirror4}
+    kick
 
     # pull-down gates on vdd
     lassign [at xnpull vdd right] x y
