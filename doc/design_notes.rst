@@ -670,6 +670,66 @@ Gain ratio low on the extracted core
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
+Reference layout
+----------------
+
+The reference and its bandgap are drawn as one cell by ``layout/reference.tcl``,
+the bandgap on the left and the beta multiplier on the right, 478.5 by 132 um.
+Every device is placed at its own coordinates on a supply rail that ties its
+guard ring, and every net is wired by hand on metal2 across and metal3 up and
+down, with no shared channel. The matching groups are:
+
+- the 1:4 beta pair and the cascode sink in two rows (pair unit, xndiode with
+  xncas_sink, pair unit), mirrored between the rows, with a dummy finger at
+  each end of every device
+- the PMOS mirror units (xpleft, xpright, the four outputs and xpsense) as one
+  interdigitated array of four rows with 16 fingers each, the outer rows in one
+  order and the inner rows in the reverse order, with a dummy finger at each end
+- xrbeta between two dummy units, and the divider as ten units of 30 um for each
+  half between two dummy units
+- the 1:8 pnp pair as a 3 by 3 array with xqa in the centre, and xqout beside it
+  between two dummies
+- the bandgap's PTAT mirror as four rows on the same scheme as the PMOS mirror,
+  the input pair over two rows in common centroid, and the load mirror
+  interdigitated
+- the bandgap's resistors as one row of 38 um units, with the three xrptat units
+  in the middle, the thirty xrout units split in two chains on either side, and
+  xrtap at the end of the second chain
+
+vbg and ibd cross the beta multiplier on metal4 to the pins on the right edge,
+with the bias outputs and vcm. nbias is labelled, because the start-up testbench
+drives it.
+
+pnp cells too close
+  The kit's pnp cells were first placed at their 6.7 um outline, which left the
+  collector rings of neighbours 0.26 um apart: 17 difftap.3 errors in KLayout
+  and 296 diff/tap.3 errors in Magic. At the kit's own array step of 6.44 um the
+  rings overlap and merge, and DRC is clean.
+
+Sink drains left open
+  LVS found one nfet_01v8 more in the layout than in the schematic and an nbias
+  without xndiode's drain. In the cascode sink rows nbias is both the gate and
+  a drain, and the jumper between the drain track and the gate line was drawn
+  from the gate track to itself. It now joins the lowest and the highest nbias
+  exit of the device.
+
+Tail diode with a floating gate
+  LVS then found xntail_diode's gate alone. Its drain and gate reach their
+  metal3 column by metal2 stubs, and the column had a via only at the drain.
+  Every stub now has its via, and LVS matches.
+
+Bandgap voltage up by 4 mV after extraction
+  The reference testbench at tt gave vbg 1.2356 V from the layout and 1.2319 V
+  from the schematic, and ibd 1.948 against 1.985 uA. The netlist gives xrptat
+  and xrout as single devices, while the layout draws them as 38 um units in
+  series, so each unit adds its own contact ends. The same testbench run in
+  ngspice on the netlist gave 1.2322 V and 1.986 uA, and with xrptat split into
+  three units and xrout into thirty 1.2360 V and 1.948 uA, the extracted
+  figures, so wiring plays no part. The netlist is left as it is,
+  because both lie well inside the 1.15 to 1.27 V of the bandgap rows. Over the
+  five corners the extracted reference gives 1.2328 to 1.2356 V
+  (``signoff run signoff/reference.toml``).
+
 Model
 -----
 
