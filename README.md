@@ -97,9 +97,13 @@ The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and gi
 
 The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. The delay row has the least margin of the new rows (9.84 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 24.8 to 32.3 ns and the dead time after four times full scale, the width of its one hit, 0.27 to 0.66 us. The discriminator's own table, with its calibration, is in the datasheet.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The bandgap and the discriminator are not drawn yet.
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um.
 
 ![core layout](doc/core_layout.png)
+
+The reference with its bandgap is drawn too, as one cell of 478.5 by 132 um, and has its own configuration, `signoff/reference.toml`. Its row holds the bandgap voltage of the extracted reference alone within the 1.15 to 1.27 V of the channel's bandgap row. It is not part of the CI run above. A local `signoff run signoff/reference.toml` on the branch that drew it ended in SIGNOFF PASS, with vbg from 1.2328 to 1.2356 V over the five corners. The figures of that run and of the channel with the extracted reference are in `doc/design_notes.rst`. Shaper1, shaper2 and the discriminator are not drawn yet.
+
+![reference layout](doc/reference_layout.png)
 
 Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
 
@@ -114,7 +118,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
-| `make layout` | draws the core in Magic into `build/layout/core.gds` |
+| `make layout` | draws the core and the reference in Magic into `build/layout/` |
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
@@ -139,10 +143,10 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference with its bandgap, disc), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, reference, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
-| layout/ | the Magic script that draws the core from the PDK's device generators, and the script that renders its picture |
+| layout/ | the shared drawing primitives, the Magic scripts that draw the core and the reference from the PDK's device generators, and the script that renders their pictures |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
 | tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml and reference.toml for the drawn blocks), the locked limits and the pending list |
 | doc/ | the datasheet and its plots with their script (plots.py), the model's records, design notes, the design review table, the crossings table and the layout picture |
