@@ -48,6 +48,37 @@ proc column {net x y0 devices} {
     wire m3 0.4 $x [lindex $ys 0] $x [lindex $ys end]
 }
 
+# Exit of a device moved sideways by dx on metal2, so that two exits at one
+# edge can rise on separate metal3 columns. A moved exit is the gate's, which
+# lies above the strips where a net is both. Returns the new point.
+proc tap {device net {side left} {dx 0}} {
+    global exits
+    lassign [at $device $net $side] edge
+    set ys {}
+    foreach point $exits($device,$net) {
+        if {abs([lindex $point 0] - $edge) < 1e-6} {lappend ys [lindex $point 1]}
+    }
+    set ys [lsort -real $ys]
+    set y [lindex $ys [expr {$dx != 0 ? "end" : 0}]]
+    if {$dx != 0} {wire m2 0.4 $edge $y [expr {$edge + $dx}] $y}
+    return [list [expr {$edge + $dx}] $y]
+}
+
+# Join metal2 points to a metal2 lane at y, each by a metal3 column.
+proc lane {y points} {
+    set xs {}
+    foreach point $points {
+        lassign $point x y0
+        lappend xs $x
+        if {abs($y0 - $y) < 1e-6} continue
+        wire m3 0.4 $x $y0 $x $y
+        stack m2 m3 $x $y0
+        stack m2 m3 $x $y
+    }
+    set xs [lsort -real $xs]
+    wire m2 0.4 [lindex $xs 0] $y [lindex $xs end] $y
+}
+
 # drop a metal2 point onto a metal1 rail below it
 proc drop {x y rail_y} {
     via via1 $x $y
@@ -144,6 +175,11 @@ proc mos {name model w l gates strips x base {dummies 0} {slots {}}} {
                 [expr {max($outer + 0.115, $inner)}] [expr {$pad_y + 0.115}]
         } else {
             rect m1 [expr {$x0 - 0.1}] [expr {$pad_y - 0.115}] [expr {$x1 + 0.1}] [expr {$pad_y + 0.115}]
+
+            # Join the lower pads of the run as well, since a lone pad of a
+            # short gate is under the metal1 area rule.
+            set low_y [expr {$yc - $w / 2.0 - $pad}]
+            rect m1 [expr {$x0 - 0.2}] [expr {$low_y - 0.115}] [expr {$x1 + 0.2}] [expr {$low_y + 0.115}]
             set riser [expr {$xc + (($start + $finger - 1) / 2 - ($nf - 1) / 2.0) * $pitch}]
             set gate_y [expr {$yc + $half_height + 0.45 + [lsearch $gate_nets $net] * 0.8}]
             rect m1 [expr {$riser - 0.15}] $pad_y [expr {$riser + 0.15}] [expr {$gate_y + 0.2}]
@@ -170,11 +206,16 @@ proc well {x0 x1 base height} {
 # ring on the rail at base. Returns each unit's x and the y of its upper and
 # lower heads.
 proc resistors {name w l count x base} {
-    set kind [string map {. p} [format %.2f $w]]
+    # A width that the kit's generators lack is drawn by the 0.69 um one,
+    # which accepts it.
+    set kind 0p69
+    foreach size {0.35 0.69 1.41 2.85 5.73} {
+        if {abs($w - $size) < 1e-6} {set kind [string map {. p} [format %.2f $w]]}
+    }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$kind \
         w $w l $l nx $count guard 1 viagb 100]
     lassign [measure $cell] half half_height
-    set pitch [dict get {0.35 0.83 0.69 1.17 2.85 3.33} $w]
+    set pitch [expr {$w + 0.48}]
     set xc [expr {$x + $half}]
     set yc [expr {$base + $half_height - 0.265}]
     place $cell $name $xc $yc
@@ -188,15 +229,6 @@ proc resistors {name w l count x base} {
 # join two neighbouring resistor heads on metal1
 proc bridge {x0 x1 y} {
     rect m1 $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-}
-
-# Tie a dummy unit's heads to the ring below it: the lower head by metal1, the
-# upper one by metal2 down the unit.
-proc tie_dummy {x upper lower ring_y} {
-    rect m1 [expr {$x - 0.12}] $ring_y [expr {$x + 0.12}] $lower
-    via via1 $x $upper
-    via via1 $x $lower
-    wire m2 0.3 $x $upper $x $lower
 }
 
 # MIM capacitor with its centre at x y. The metal4 of the top plate covers a

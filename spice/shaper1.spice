@@ -91,8 +91,4 @@ XMBANKN2 c1_2 tp2_buf in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 XMBANKP2 c1_2 tp2_inv in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection into in
 XMBANKG2 c1_2 tp2_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ grounds the idle bank, minimum
 
-* wire loads
-Cw_in in vss 30f
-Cw_out_a out_a vss 30f
-
 .ends shaper1
