@@ -730,6 +730,52 @@ Bandgap voltage up by 4 mV after extraction
   five corners the extracted reference gives 1.2328 to 1.2356 V
   (``signoff run signoff/reference.toml``).
 
+Shaper1 layout
+--------------
+
+``layout/shaper1.tcl`` draws shaper1 as one cell of 263.3 by 115 um, which
+both instances use. R1 and C1 sit on the left edge beside the in pin: xrbase as
+five 1 um units of 53.968 um in series, the three segments beside it and a
+dummy unit at each end, with the C1 banks as one row of MIM units above them.
+The kit's generators draw 1 um poly with the 0.69 um generator, and the MIM
+sides are drawn on the 10 nm grid (2.88, 4.04, 5.6 and 13.08 um), within 0.2%
+of the netlist. The amplifier and bias devices lie in two NMOS and two PMOS
+rows, the trim and start switches in matched slots between them, one slice of
+five slots for each trim bit, and the four bias filters each in a well of its
+own on a rail of its output. The netlist drops its two estimated wire loads,
+which the extraction replaces.
+
+Bias line shorted to vss
+  LVS first found bias_p joined to vss. The gate column of the filter xfn and
+  that of the timer xmtimer stood on one x, one rising to the vss lane and the
+  other falling to the bias_p lane. The timer now starts 5 um further right.
+
+Lone gate pads and close lanes
+  DRC then found 135 lower gate pads of the short switches under the metal1
+  area rule, the filters' gate tracks 0.1 um from the lane above them, the
+  out_f column within 1.34 um of two MIM plates, and one source drop too close
+  to the vss trunk. Every run of gate pads now has its lower pads joined, the
+  lanes above the filters moved up by 0.2 um, out_f rises left of the MIM row,
+  and the drop is merged with the trunk.
+
+Time constant up after extraction
+  The shaper1 testbench (code 3, tt) gave a transimpedance of 102.4 kOhm and a
+  time constant of 40.37 ns from the layout, against 100.8 kOhm and 40.14 ns
+  from the netlist. xrbase is drawn as five units, whose contact ends add about
+  1.5% to R1. In the channel testbench at tt with the core, the reference and
+  shaper1 extracted, the trim then picks code 2 instead of 3, and the gains
+  read 5.32 and 21.33 mV/fC against 5.07 and 20.35 mV/fC with shaper1 from its
+  netlist.
+
+Pole at code 3 outside its window
+  shaper1's own row holds the time constant at code 3 within 0.75 to 1.30
+  times the plan's 40.8 ns, the spread that the plan gives for the product of a
+  poly resistor and a MIM capacitor. It is missed at ff_cold, where the layout
+  gives 29.65 ns and the netlist 29.49 ns, and at ss_hot, where the layout gives
+  53.046 ns against 53.04 ns. The pole at a fixed code spreads by -27% to +31%,
+  more than the plan's estimate, because it also carries the amplifier's finite
+  loop gain. The row stays as written and is listed in ``signoff/pending``.
+
 Model
 -----
 

@@ -43,6 +43,19 @@ class OperatingPoint(unittest.TestCase):
         self.assertNotEqual(errors(text), [])
         self.assertEqual(len([line for line in text.splitlines() if line.startswith("op_vbg =")]), 0)
 
+    def test_shaper1_at_rest_passes(self):
+        print("opcheck: shaper1 divider at 0.55 V", flush=True)
+        text = run_deck("opcheck_shaper1_rest.sp")
+        self.assertEqual(errors(text), [])
+        self.assertAlmostEqual(value(text, "op_in"), 0.55, delta=1e-4)
+        self.assertAlmostEqual(value(text, "op_out"), 0.55, delta=1e-4)
+        self.assertAlmostEqual(value(text, "op_supply_ma"), 0.2, delta=1e-4)
+
+    def test_shaper1_stuck_output_fails(self):
+        print("opcheck: shaper1 output at the supply", flush=True)
+        text = run_deck("opcheck_shaper1_stuck.sp")
+        self.assertTrue(has_error(text, "not shaper1 at rest"))
+
 
 if __name__ == "__main__":
     unittest.main()

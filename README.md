@@ -101,9 +101,13 @@ The core alone has its own configuration, `signoff/core.toml`, of kind analog. O
 
 ![core layout](doc/core_layout.png)
 
-The reference with its bandgap is drawn too, as one cell of 478.5 by 132 um, and has its own configuration, `signoff/reference.toml`. Its row holds the bandgap voltage of the extracted reference alone within the 1.15 to 1.27 V of the channel's bandgap row. It is not part of the CI run above. A local `signoff run signoff/reference.toml` on the branch that drew it ended in SIGNOFF PASS, with vbg from 1.2328 to 1.2356 V over the five corners. The figures of that run and of the channel with the extracted reference are in `doc/design_notes.rst`. Shaper1, shaper2 and the discriminator are not drawn yet.
+The reference with its bandgap is drawn too, as one cell of 478.5 by 132 um, and has its own configuration, `signoff/reference.toml`. Its row holds the bandgap voltage of the extracted reference alone within the 1.15 to 1.27 V of the channel's bandgap row. It is not part of the CI run above. A local `signoff run signoff/reference.toml` on the branch that drew it ended in SIGNOFF PASS, with vbg from 1.2328 to 1.2356 V over the five corners. The figures of that run and of the channel with the extracted reference are in `doc/design_notes.rst`. Shaper2 and the discriminator are not drawn yet.
 
 ![reference layout](doc/reference_layout.png)
+
+Shaper1 is drawn as one cell of 263.3 by 115 um, which both instances use, with its own configuration, `signoff/shaper1.toml`. It passes DRC and LVS. Its row, the time constant at trim code 3 within 0.75 to 1.30 times 40.8 ns, is missed at ff_cold and ss_hot and stands in `signoff/pending`, as the design notes explain.
+
+![shaper1 layout](doc/shaper1_layout.png)
 
 Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
 
@@ -111,14 +115,14 @@ The datasheet for a designer who places this channel is `doc/datasheet.rst`, wit
 
 ## Using it
 
-You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end in SIGNOFF PASS today. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing.
+You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. On the CI run above the channel's and the core's configurations ended in SIGNOFF PASS. In local runs the reference's ends in SIGNOFF PASS and shaper1's in SIGNOFF OPEN. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing, and shaper1's time constant at code 3.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
-| `make layout` | draws the core and the reference in Magic into `build/layout/` |
+| `make layout` | draws the core, the reference and shaper1 in Magic into `build/layout/` |
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
@@ -143,10 +147,10 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference with its bandgap, disc), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, core, reference, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper1, shaper2, core, reference, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
-| layout/ | the shared drawing primitives, the Magic scripts that draw the core and the reference from the PDK's device generators, and the script that renders their pictures |
+| layout/ | the shared drawing primitives, the Magic scripts that draw the core, the reference and shaper1 from the PDK's device generators, and the script that renders their pictures |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
 | tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml and reference.toml for the drawn blocks), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml, reference.toml and shaper1.toml for the drawn blocks), the locked limits and the pending list |
 | doc/ | the datasheet and its plots with their script (plots.py), the model's records, design notes, the design review table, the crossings table and the layout picture |
