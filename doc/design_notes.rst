@@ -730,6 +730,15 @@ Bandgap voltage up by 4 mV after extraction
   five corners the extracted reference gives 1.2328 to 1.2356 V
   (``signoff run signoff/reference.toml``).
 
+Channel with the drawn reference
+  With the core and the reference extracted and the other blocks from their
+  netlists, the channel testbench met every row at the five corners: the worst
+  error 12.4% at ss_hot, the gain ratio 3.917 at ss_cold, the low-range peaking
+  time 78.7 ns at ss_hot and the power 6.084 mW at tt, as in the CI run with the
+  reference from its netlist. At tt the noise testbench gave 404 e on the low
+  range, the supply testbench 26.4 and 21.1 e, the ready time 200 us, and the
+  start-up row 100.0% at all five corners.
+
 Shaper1 layout
 --------------
 
@@ -765,7 +774,10 @@ Time constant up after extraction
   1.5% to R1. In the channel testbench at tt with the core, the reference and
   shaper1 extracted, the trim then picks code 2 instead of 3, and the gains
   read 5.32 and 21.33 mV/fC against 5.07 and 20.35 mV/fC with shaper1 from its
-  netlist.
+  netlist. Every row of the channel testbench still holds at the five corners:
+  the worst error 13.4% at ss_hot (12.4% before), the low-range peaking time
+  79.4 ns at ss_hot (78.7 ns before), the gain ratio 3.914 at ss_cold and the
+  high-range gain 5.357 mV/fC at ff_cold.
 
 Pole at code 3 outside its window
   shaper1's own row holds the time constant at code 3 within 0.75 to 1.30
