@@ -777,7 +777,9 @@ Time constant up after extraction
   netlist. Every row of the channel testbench still holds at the five corners:
   the worst error 13.4% at ss_hot (12.4% before), the low-range peaking time
   79.4 ns at ss_hot (78.7 ns before), the gain ratio 3.914 at ss_cold and the
-  high-range gain 5.357 mV/fC at ff_cold.
+  high-range gain 5.357 mV/fC at ff_cold. The loops testbench at the five
+  corners gave at least 62.2 degrees for the CSA (ss_hot) and 84.7 degrees for
+  shaper1 (ff_cold).
 
 Pole at code 3 outside its window
   shaper1's own row holds the time constant at code 3 within 0.75 to 1.30
