@@ -750,6 +750,126 @@ Trim code at typical moved on extraction
   schematic trims to code 3 (70.4 ns). Both hold every row, with a worst error of
   7.79% extracted and 4.08% on the schematic.
 
+Reference layout
+----------------
+
+The reference and its bandgap are drawn as one cell by ``layout/reference.tcl``,
+the bandgap on the left and the beta multiplier on the right, 478.5 by 132 um.
+Every device is placed at its own coordinates on a supply rail that ties its
+guard ring, and every net is wired by hand on metal2 across and metal3 up and
+down, with no shared channel. The matching groups are:
+
+- the 1:4 beta pair and the cascode sink in two rows (pair unit, xndiode with
+  xncas_sink, pair unit), mirrored between the rows, with a dummy finger at
+  each end of every device
+- the PMOS mirror units (xpleft, xpright, the four outputs and xpsense) as one
+  interdigitated array of four rows with 16 fingers each, the outer rows in one
+  order and the inner rows in the reverse order, with a dummy finger at each end
+- xrbeta between two dummy units, and the divider as ten units of 30 um for each
+  half between two dummy units
+- the 1:8 pnp pair as a 3 by 3 array with xqa in the centre, and xqout beside it
+  between two dummies
+- the bandgap's PTAT mirror as four rows on the same scheme as the PMOS mirror,
+  the input pair over two rows in common centroid, and the load mirror
+  interdigitated
+- the bandgap's resistors as one row of 38 um units, with the three xrptat units
+  in the middle, the thirty xrout units split in two chains on either side, and
+  xrtap at the end of the second chain
+
+vbg and ibd cross the beta multiplier on metal4 to the pins on the right edge,
+with the bias outputs and vcm. nbias is labelled, because the start-up testbench
+drives it.
+
+pnp cells too close
+  The kit's pnp cells were first placed at their 6.7 um outline, which left the
+  collector rings of neighbours 0.26 um apart: 17 difftap.3 errors in KLayout
+  and 296 diff/tap.3 errors in Magic. At the kit's own array step of 6.44 um the
+  rings overlap and merge, and DRC is clean.
+
+Sink drains left open
+  LVS found one nfet_01v8 more in the layout than in the schematic and an nbias
+  without xndiode's drain. In the cascode sink rows nbias is both the gate and
+  a drain, and the jumper between the drain track and the gate line was drawn
+  from the gate track to itself. It now joins the lowest and the highest nbias
+  exit of the device.
+
+Tail diode with a floating gate
+  LVS then found xntail_diode's gate alone. Its drain and gate reach their
+  metal3 column by metal2 stubs, and the column had a via only at the drain.
+  Every stub now has its via, and LVS matches.
+
+Bandgap voltage up by 4 mV after extraction
+  The reference testbench at tt gave vbg 1.2356 V from the layout and 1.2319 V
+  from the schematic, and ibd 1.948 against 1.985 uA. The netlist gives xrptat
+  and xrout as single devices, while the layout draws them as 38 um units in
+  series, so each unit adds its own contact ends. The same testbench run in
+  ngspice on the netlist gave 1.2322 V and 1.986 uA, and with xrptat split into
+  three units and xrout into thirty 1.2360 V and 1.948 uA, the extracted
+  figures, so wiring plays no part. The netlist is left as it is,
+  because both lie well inside the 1.15 to 1.27 V of the bandgap rows. Over the
+  five corners the extracted reference gives 1.2328 to 1.2356 V
+  (``signoff run signoff/reference.toml``).
+
+Channel with the drawn reference
+  With the core and the reference extracted and the other blocks from their
+  netlists, the channel testbench met every row at the five corners: the worst
+  error 12.4% at ss_hot, the gain ratio 3.917 at ss_cold, the low-range peaking
+  time 78.7 ns at ss_hot and the power 6.084 mW at tt, as in the CI run with the
+  reference from its netlist. At tt the noise testbench gave 404 e on the low
+  range, the supply testbench 26.4 and 21.1 e, the ready time 200 us, and the
+  start-up row 100.0% at all five corners.
+
+Shaper1 layout
+--------------
+
+``layout/shaper1.tcl`` draws shaper1 as one cell of 263.3 by 115 um, which
+both instances use. R1 and C1 sit on the left edge beside the in pin: xrbase as
+five 1 um units of 53.968 um in series, the three segments beside it and a
+dummy unit at each end, with the C1 banks as one row of MIM units above them.
+The kit's generators draw 1 um poly with the 0.69 um generator, and the MIM
+sides are drawn on the 10 nm grid (2.88, 4.04, 5.6 and 13.08 um), within 0.2%
+of the netlist. The amplifier and bias devices lie in two NMOS and two PMOS
+rows, the trim and start switches in matched slots between them, one slice of
+five slots for each trim bit, and the four bias filters each in a well of its
+own on a rail of its output. The netlist drops its two estimated wire loads,
+which the extraction replaces.
+
+Bias line shorted to vss
+  LVS first found bias_p joined to vss. The gate column of the filter xfn and
+  that of the timer xmtimer stood on one x, one rising to the vss lane and the
+  other falling to the bias_p lane. The timer now starts 5 um further right.
+
+Lone gate pads and close lanes
+  DRC then found 135 lower gate pads of the short switches under the metal1
+  area rule, the filters' gate tracks 0.1 um from the lane above them, the
+  out_f column within 1.34 um of two MIM plates, and one source drop too close
+  to the vss trunk. Every run of gate pads now has its lower pads joined, the
+  lanes above the filters moved up by 0.2 um, out_f rises left of the MIM row,
+  and the drop is merged with the trunk.
+
+Time constant up after extraction
+  The shaper1 testbench (code 3, tt) gave a transimpedance of 102.4 kOhm and a
+  time constant of 40.37 ns from the layout, against 100.8 kOhm and 40.14 ns
+  from the netlist. xrbase is drawn as five units, whose contact ends add about
+  1.5% to R1. In the channel testbench at tt with the core, the reference and
+  shaper1 extracted, the trim then picks code 2 instead of 3, and the gains
+  read 5.32 and 21.33 mV/fC against 5.07 and 20.35 mV/fC with shaper1 from its
+  netlist. Every row of the channel testbench still holds at the five corners:
+  the worst error 13.4% at ss_hot (12.4% before), the low-range peaking time
+  79.4 ns at ss_hot (78.7 ns before), the gain ratio 3.914 at ss_cold and the
+  high-range gain 5.357 mV/fC at ff_cold. The loops testbench at the five
+  corners gave at least 62.2 degrees for the CSA (ss_hot) and 84.7 degrees for
+  shaper1 (ff_cold).
+
+Pole at code 3 outside its window
+  shaper1's own row holds the time constant at code 3 within 0.75 to 1.30
+  times the plan's 40.8 ns, the spread that the plan gives for the product of a
+  poly resistor and a MIM capacitor. It is missed at ff_cold, where the layout
+  gives 29.65 ns and the netlist 29.49 ns, and at ss_hot, where the layout gives
+  53.046 ns against 53.04 ns. The pole at a fixed code spreads by -27% to +31%,
+  more than the plan's estimate, because it also carries the amplifier's finite
+  loop gain. The row stays as written and is listed in ``signoff/pending``.
+
 Model
 -----
 
