@@ -21,7 +21,7 @@ check:
 	python3 -m unittest discover -s tests -v
 
 # drawn blocks, each from the kit's generators into build/layout/BLOCK.gds
-DRAWN := core
+DRAWN := core disc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build
