@@ -645,6 +645,10 @@ proc draw_column {} {
     spine $thp_x 51.5 147.0 0.5
     spine $thn_x 52.3 119.0 0.5
 
+    # The hysteresis and scan testbenches read the threshold on thp and thn.
+    pin thp m3 $thp_x 90.0 0.5
+    pin thn m3 $thn_x 90.0 0.5
+
     puts "disc: hysteresis and half unit sources"
     set y 132.0
     set source [mos xh pfet_01v8 5 20 2 128.0 $y 1 "" 0.72]
