@@ -5,7 +5,14 @@
 .include disc_stimulus.inc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-xdut vdd 0 inp inn ibd vbg th0 th1 th2 th3 th4 th5 th6 th7 en hit dac_a dac_f disc_open
+xdut vdd 0 inp inn ibd vbg th0 th1 th2 th3 th4 th5 th6 th7 en hit disc
+
+* A drawn block has its DAC loop closed, so the loop is probed on a copy of the
+* netlist with the loop open, on a supply and bandgap of its own to keep it out
+* of the power and the input load.
+vloopsup vloop 0 {vdd}
+xbgloop vloop 0 vbgloop ibdloop bandgap
+xloop vloop 0 cm cm ibdloop vbgloop th0 th1 th2 th3 th4 th5 th6 th7 en hitloop dac_a dac_f disc_open
 
 * Tian probe of the DAC's amplifier loop, closed at zero AC
 vdac dac_a dac_f dc 0 ac 0
@@ -13,7 +20,7 @@ idac 0 dac_f dc 0 ac 0
 
 .control
 save v(vd) v(hit) v(inp) v(inn) i(vacp) i(vacn) i(vsup) i(vbgsup) v(ibd) v(dac_a) v(dac_f) i(vdac)
-save v(xdut.thp) v(xdut.thn)
+save v(xdut.xopen.thp) v(xdut.xopen.thn)
 
 * 20 mV threshold, the input at rest
 let code = 50

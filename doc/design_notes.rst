@@ -670,6 +670,59 @@ Gain ratio low on the extracted core
   high-range Cf units lowers the high-range gain, which puts the extracted ratio
   at 3.897 to 4.008 over the five corners and the schematic at 4.00 to 4.11.
 
+Discriminator layout
+--------------------
+
+The discriminator is drawn by ``layout/disc.tcl`` (545 by 400 um). The two
+pairs sit in one row of eight single-finger halves (inp, thp, thn, inn, inn,
+thn, thp, inp), their eight tail halves in two rows below them in the
+transposed order, and the two degeneration resistors and the two loads
+stand beside the pairs as mirror images. The DAC's units are rows of one
+pfet each, every row a run of 2 um fingers with the strips vdd, middle node,
+output, middle node, and each bit's rows spread over the array so that its
+centroid lies near the middle. The outputs leave the array on the side that
+faces the switches, which sit beside the preamplifier.
+
+Snaked resistors extracted short
+  The first LVS read xras and xrbs at L=305.28 um against 314 um, the loads
+  at 108.62 um against 113.3 um and the 0.35 um resistors about 4 um short,
+  because Magic does not count the ends of a generated snake as the netlist's
+  length does. Each snake's segment length now adds the shortfall that LVS
+  reported for its width and segment count, and every resistor now extracts
+  within 0.2% of its netlist length (xrop and xron 99.675 um against 99.5 um,
+  xrref 1914.8 um against 1913 um).
+
+Vias on both strips of a 0.15 um gate
+  The strips of a minimum-length device are 0.44 um apart, and two via pads
+  at one height broke the metal1 spacing (33 errors in KLayout). Each via now
+  sits 0.1 um outside its strip. The lone lower gate pad of a single-finger
+  device was under the metal1 area rule (24 errors) and is widened to 0.4 um.
+
+Gate lines across the array's output bars
+  The mirror's pgate line and the hysteresis source's gate line crossed the
+  left edge of the array at the height of a row's output bar, which gave
+  metal2 spacing errors and, for the hysteresis gate, a short between pgate
+  and an output. The mirror's line rises on metal3 between two rows, and the
+  hysteresis source's gate sits 0.72 um higher.
+
+Open nets at metal3 jumps
+  LVS split en_b, out3 and every th pin, because metal2 wires met a metal3
+  jump between its ends, where no via was drawn, and the th spines stopped
+  above the wire to their switch. Each such crossing now has its via.
+
+Tails and second-stage tail with fewer fingers
+  The tails are drawn as four fingers of 10 um (nf=10 of 4 um before) and
+  xgain_tail as four fingers of 12 um (nf=12 of 4 um), so that the eight tail
+  halves form a common-centroid grid and the second-stage tail fits above
+  its pair. The netlist now has the same fingers.
+
+Testbench that never saw the drawing
+  The disc testbench instantiated disc_open, whose DAC loop is open for the
+  Tian probe, so with the layout in place its delay, load and power still
+  came from the netlist. It now measures the drawn disc, and probes the loop
+  on a copy of disc_open with its own supply and bandgap, so pm_dac remains
+  a schematic figure.
+
 Model
 -----
 
