@@ -675,9 +675,9 @@ Discriminator layout
 
 The discriminator is drawn by ``layout/disc.tcl`` (545 by 400 um). The two
 pairs sit in one row of eight single-finger halves (inp, thp, thn, inn, inn,
-thn, thp, inp), their eight tail halves in two rows below them in the
-transposed order, and the two degeneration resistors and the two loads
-stand beside the pairs as mirror images. The DAC's units are rows of one
+thn, thp, inp), their eight tail halves in four rows of two below them, the
+loads beside the pairs and the two degeneration resistors outside the loads,
+each pair of resistors drawn as mirror images. The DAC's units are rows of one
 pfet each, every row a run of 2 um fingers with the strips vdd, middle node,
 output, middle node, and each bit's rows spread over the array so that its
 centroid lies near the middle. The outputs leave the array on the side that
@@ -710,11 +710,18 @@ Open nets at metal3 jumps
   jump between its ends, where no via was drawn, and the th spines stopped
   above the wire to their switch. Each such crossing now has its via.
 
-Tails and second-stage tail with fewer fingers
-  The tails are drawn as four fingers of 10 um (nf=10 of 4 um before) and
-  xgain_tail as four fingers of 12 um (nf=12 of 4 um), so that the eight tail
-  halves form a common-centroid grid and the second-stage tail fits above
-  its pair. The netlist now has the same fingers.
+Power and delay of the first drawing
+  The first drawing gave the tails four fingers of 10 um (nf=10 of 4 um in
+  the netlist) and xgain_tail four of 12 um, with the pair's bars running the
+  full 108 um between loads at the block's edge. On the disc testbench at tt
+  the supply current rose from 58.3 to 62.7 uA (0.125 mW against 0.12 mW),
+  because the kit's models are binned by finger width, so the wider fingers
+  no longer mirror xnbias at the netlist's ratio. The delay rose from 8.47 to
+  11.49 ns, with 29.4 fF of wiring on each of xa and xb, 6.4 fF of it between
+  the two. The tails are now four rows of two halves with the netlist's 4 um
+  fingers (A C, D B, B D, C A from the bottom), xgain_tail is two rows of six
+  4 um fingers, the loads stand beside the pairs as snakes of six segments,
+  and each bar spans only its own taps.
 
 Testbench that never saw the drawing
   The disc testbench instantiated disc_open, whose DAC loop is open for the

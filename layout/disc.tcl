@@ -273,42 +273,45 @@ proc draw_front {} {
     puts "disc: left spines"
     spine $vss_x 0 140 1.0
     strap_via $vss_x 2
-    spine $vdd_x 36 [expr {$top - 2}] 1.2
+    spine $vdd_x 38.0 [expr {$top - 2}] 1.2
     strap_via $vdd_x [expr {$top - 2}]
 
     # pair source and drain bars, by offset from the pair row's centre
     set pair_y 44.785
+    # Each bar spans only its own taps, and the outputs xa and xb stay short.
     set level {sa -3.0 sc -1.8 xa -0.6 xb 0.6 sd 1.8 sb 3.0}
+    set span {sa {16.0 97.3} sc {48.0 108.0} xa {39.9 78.7} xb {50.3 91.5} sd {33.7 100.6} sb {23.4 78.3}}
     foreach {net offset} $level {
-        wire m2 0.4 8.3 [expr {$pair_y + $offset}] 116.0 [expr {$pair_y + $offset}]
+        lassign [dict get $span $net] from to
+        wire m2 0.4 $from [expr {$pair_y + $offset}] $to [expr {$pair_y + $offset}]
     }
 
     puts "disc: tails"
+    # four rows of two halves, each device's halves about the centre
     set tail_net {a sa b sb c sc d sd}
-    foreach base {8.0 24.0} order {{a c d b} {b d c a}} side {3.0 -3.0} row {1 2} {
-        rail 22 102 $base
-        wire m2 1.0 $vss_x [expr {$base - 0.4}] 22 [expr {$base - 0.4}]
+    set riser {a {30.0 97.0} b {78.0 45.0} c {75.0 49.0} d {34.0 94.0}}
+    set seen {a 0 b 0 c 0 d 0}
+    foreach base {5.0 13.0 21.0 29.0} order {{a c} {d b} {b d} {c a}} row {1 2 3 4} {
+        rail 18.0 106.0 $base
+        wire m2 1.0 $vss_x [expr {$base - 0.4}] 18.0 [expr {$base - 0.4}]
         via via2 $vss_x [expr {$base - 0.4}]
-        set y [expr {$base + 5.785}]
-        set bar {}
-        foreach name $order index {0 1 2 3} {
-            set x [expr {$xc + ($index - 1.5) * 19.5}]
-            set device [mos xtail${name}_$row nfet_01v8 10 8 2 $x $y]
-            lassign [dict get $device strips] s0 s1 s2
-            via via1 $s0 [expr {$y - 3}]
-            via via1 $s2 [expr {$y - 3}]
-            lappend bar $s0 $s2
-            tap $s1 [expr {$y + 2}]
-            set riser [expr {$s1 + $side}]
-            wire m2 0.4 $s1 [expr {$y + 2}] $riser [expr {$y + 2}]
-            jump $riser [expr {$y + 2}] [expr {$pair_y + [dict get $level [dict get $tail_net $name]]}]
+        set y [expr {$base + 2.785}]
+        foreach name $order x {40.0 84.0} {
+            set device [mos xtail${name}_$row nfet_01v8 4 8 5 $x $y]
+            set strips [dict get $device strips]
+            foreach strip $strips index {0 1 2 3 4 5} {
+                via via1 $strip [expr {$index % 2 ? $y + 1.0 : $y - 1.0}]
+            }
+            wire m2 0.4 [lindex $strips 0] [expr {$y - 1.0}] [lindex $strips 4] [expr {$y - 1.0}]
+            wire m2 0.4 [lindex $strips 0] [expr {$y - 1.0}] [lindex $strips 0] $base
+            wire m2 0.4 [lindex $strips 1] [expr {$y + 1.0}] [lindex $strips 5] [expr {$y + 1.0}]
+            set riser_x [lindex [dict get $riser $name] [dict get $seen $name]]
+            dict incr seen $name
+            jump $riser_x [expr {$y + 1.0}] [expr {$pair_y + [dict get $level [dict get $tail_net $name]]}]
             set gate_y [dict get $device gate_y]
             set finger [lindex [dict get $device fingers] 0]
         }
-        set bar [lsort -real $bar]
-        wire m2 0.4 [lindex $bar 0] [expr {$y - 3}] [lindex $bar end] [expr {$y - 3}]
-        wire m2 0.4 [lindex $bar 0] [expr {$y - 3}] [lindex $bar 0] $base
-        wire m2 0.4 $ibd_x $gate_y [expr {$xc + 1.5 * 19.5}] $gate_y
+        wire m2 0.4 $ibd_x $gate_y $finger $gate_y
         via via2 $ibd_x $gate_y
     }
 
@@ -317,7 +320,7 @@ proc draw_front {} {
     set pair_net {a {xa inp sa} b {xb inn sb} c {xb thp sc} d {xa thn sd}}
     set lift {a 0 b 0.8 c 1.6 d 2.4}
     rail 42.5 81.5 40.0
-    foreach x_drop {45.0 79.0} {jump $x_drop 39.6 [expr {24.0 - 0.4}]}
+    foreach x_drop {43.0 81.0} {jump $x_drop 39.6 28.6}
     set gate_x {}
     foreach name {a c d b b d c a} index {0 1 2 3 4 5 6 7} {
         set x [expr {$xc + ($index - 3.5) * 5.0}]
@@ -345,19 +348,18 @@ proc draw_front {} {
     }
 
     puts "disc: degeneration and loads"
+    # degeneration outside, loads beside the pairs, each pair of them mirrored
     foreach {name x_res w l nx first second} [list \
         xras 20.0 2 80.68 4 sa sb \
         xrbs 104.0 2 80.68 4 sd sc \
-        xrla 8.0 1 58.99 2 vdd xa \
-        xrlb 116.0 1 58.99 2 xb vdd] {
+        xrla 36.5 1 20.01 6 vdd xa \
+        xrlb 87.5 1 20.01 6 vdd xb] {
         set y [expr {$pair_y - 7.0 + $l / 2.0}]
         set ends [res $name $w $l $nx $x_res $y]
         foreach end $ends net [list $first $second] {
             lassign $end x y_end
             if {$net eq "vdd"} {
-                set spine [expr {$x < $xc ? $vdd_x : $column_vdd}]
-                wire m2 0.4 $x $y_end $spine $y_end
-                via via2 $spine $y_end
+                jump $x $y_end 82.6
             } else {
                 jump $x $y_end [expr {$pair_y + [dict get $level $net]}]
             }
@@ -392,27 +394,32 @@ proc draw_front {} {
     wire m2 0.4 $g2 $gain_gate 65.0 $gain_gate
     jump 65.0 [expr {$pair_y + 0.6}] $gain_gate
 
-    # second-stage tail
-    set tail_y 71.785
-    rail 44.0 80.0 65.0
-    jump 46.0 64.6 39.6
-    set tail [mos xgain_tail nfet_01v8 12 8 4 $xc $tail_y]
-    set strips [dict get $tail strips]
-    foreach strip $strips index {0 1 2 3 4} {
-        via via1 $strip [expr {$index % 2 ? $tail_y + 3 : $tail_y - 3}]
+    # second-stage tail in two rows of six 4 um fingers
+    foreach base {65.0 73.5} row {1 2} {
+        set tail_y [expr {$base + 2.785}]
+        rail 36.0 88.0 $base
+        set tail [mos xgain_tail_$row nfet_01v8 4 8 6 $xc $tail_y]
+        set strips [dict get $tail strips]
+        foreach strip $strips index {0 1 2 3 4 5 6} {
+            via via1 $strip [expr {$index % 2 ? $tail_y + 1.0 : $tail_y - 1.0}]
+        }
+        wire m2 0.4 [lindex $strips 0] [expr {$tail_y - 1.0}] [lindex $strips 6] [expr {$tail_y - 1.0}]
+        wire m2 0.4 [lindex $strips 0] [expr {$tail_y - 1.0}] [lindex $strips 0] $base
+        wire m2 0.4 [lindex $strips 1] [expr {$tail_y + 1.0}] [lindex $strips 5] [expr {$tail_y + 1.0}]
+        via via2 $g3 [expr {$tail_y + 1.0}]
+        set tail_gate [dict get $tail gate_y]
+        wire m2 0.4 $ibd_x $tail_gate [lindex [dict get $tail fingers] 0] $tail_gate
+        via via2 $ibd_x $tail_gate
     }
-    wire m2 0.4 [lindex $strips 0] [expr {$tail_y - 3}] [lindex $strips 4] [expr {$tail_y - 3}]
-    wire m2 0.4 [lindex $strips 0] [expr {$tail_y - 3}] [lindex $strips 0] 65.0
-    wire m2 0.4 [lindex $strips 1] [expr {$tail_y + 3}] [lindex $strips 3] [expr {$tail_y + 3}]
-    jump $g3 $gain_y [expr {$tail_y + 3}]
-    set tail_gate [dict get $tail gate_y]
-    wire m2 0.4 $ibd_x $tail_gate [lindex [dict get $tail fingers] 0] $tail_gate
-    via via2 $ibd_x $tail_gate
+    jump 46.0 64.6 39.6
+    jump 50.0 73.1 64.6
+    jump $g3 $gain_y [expr {73.5 + 3.785}]
 
     # mirror load, gd beside out2 about vdd
     set load_y 84.83
     rail 55.0 69.0 83.0
     wire m2 1.0 $vdd_x 82.6 55.0 82.6
+    wire m2 1.0 69.0 82.6 84.1 82.6
     via via2 $vdd_x 82.6
     set load [mos xload pfet_01v8_lvt 2 1 2 $xc $load_y]
     lassign [dict get $load strips] l0 l1 l2
@@ -432,7 +439,7 @@ proc draw_front {} {
     puts "disc: output stage"
     # nfets on a vss rail
     rail 26.0 80.0 92.0
-    jump 47.5 91.6 64.6
+    jump 47.5 91.6 73.1
     set sink [mos xout_sink nfet_01v8 4 8 2 40.0 94.785]
     lassign [dict get $sink strips] k0 k1 k2
     via via1 $k0 93.785
@@ -527,7 +534,7 @@ proc draw_front {} {
     set ::hit_y 7.0
 
     # ibd spine to the top edge
-    spine $ibd_x 19.0 [expr {$top - 0.3}] 0.4
+    spine $ibd_x 10.0 [expr {$top - 0.3}] 0.4
     pin ibd m3 $ibd_x [expr {$top - 0.6}] 0.4
     set ::hit_b_riser [dict get $hit_inv out]
 
@@ -685,20 +692,19 @@ proc draw_column {} {
     via via2 $spine_x(pgate) $gate_y
 
     puts "disc: DAC output resistors"
-    foreach {name x l first second} {xrop 86.0 51.765 thp dac_c xron 91.0 51.765 dac_c thn xrc 96.0 81.015 dac_c vss} {
-        set ends [res $name 0.35 $l 2 $x [expr {56.0 + $l / 2.0}]]
+    foreach {name x l first second} {xrop 84.5 25.85 dac_c thp xron 90.0 25.85 dac_c thn xrc 95.8 40.355 dac_c vss} {
+        set ends [res $name 0.35 $l 4 $x [expr {86.0 + $l / 2.0}]]
         foreach end $ends net [list $first $second] {
             lassign $end end_x end_y
             switch $net {
                 thp {jump $end_x $end_y $::gate_bar(thp)}
                 thn {jump $end_x $end_y $::gate_bar(thn)}
-                dac_c {jump $end_x $end_y 55.0}
-                vss {jump $end_x $end_y 39.6}
+                dac_c {jump $end_x $end_y 85.0}
+                vss {jump $end_x $end_y 139.6}
             }
         }
     }
-    wire m2 0.4 85.5 55.0 95.6 55.0
-    wire m2 1.0 81.5 39.6 97.0 39.6
+    wire m2 0.4 83.0 85.0 94.8 85.0
 }
 
 proc draw_reference {} {

@@ -12,15 +12,15 @@ xnbias ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=1
 xinp xa inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ W/L 8 at 32 um2 for the offset budget and alike compression at the top codes
 xinn xb inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xras sa sb vss sky130_fd_pr__res_high_po w=2 l=314 $ 50 kOhm, 0.5 V at 10 uA, 2 um wide so both pairs keep one transfer
-xtaila sa ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA, 320 um2 because its mismatch times I Rs is offset; 10 um fingers so the eight halves of the tails fit a common-centroid grid
-xtailb sb ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xtaila sa ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ 10 uA, 320 um2 because its mismatch times I Rs is offset
+xtailb sb ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Threshold pair
 xthp xb thp sc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ copy of the input pair
 xthn xa thn sd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrbs sc sd vss sky130_fd_pr__res_high_po w=2 l=314 $ same Rs as the input pair
-xtailc sc ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xtaild sd ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xtailc sc ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xtaild sd ibd vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
 
 * Shared loads
 * Poly loads match better than any PMOS load of this size. At the trip point
@@ -31,7 +31,7 @@ xrlb vdd xb vss sky130_fd_pr__res_high_po w=1 l=113.3
 * Second stage
 xgain_x gd xa sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 8 um2, its gate and the loads set the preamplifier's pole near 3 ns
 xgain_y out2 xb sg vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 12 uA for the delay through the channel at ss_cold; 12 um fingers to fit above the second pair
+xgain_tail sg ibd vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 12 uA for the delay through the channel at ss_cold
 xload_d gd gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for room at 1.7 V, L=1 for the mirror's pole, L=2 was 4 ns slower
 xload_o out2 gd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
