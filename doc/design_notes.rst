@@ -723,6 +723,19 @@ Power and delay of the first drawing
   4 um fingers, the loads stand beside the pairs as snakes of six segments,
   and each bar spans only its own taps.
 
+Delay over the limit on the extracted block (open)
+  With the drawn block extracted, the disc testbench at tt reads a delay of
+  11.57 ns against the 10 ns limit (8.47 ns from the netlist), while the
+  power (0.1172 mW), the load on inp and inn (68.3 and 67.7 fF) and the
+  hysteresis (3.55 to 3.62 mV) hold. Shortening xa and xb from 29.4 to
+  20.7 fF of wiring moved the delay by less than 0.1 ns, so the preamplifier
+  is not the cause. The slow nodes are those of the second stage and the
+  output: out2 carries 13.7 fF of wiring on its 50 um climb to xout, sg
+  18.8 fF, out3 9.4 fF and hit 61.8 fF on its run to the right edge. The next
+  drawing must put xout, xout_sink and the output inverters directly above
+  the mirror load, so that out2 and out3 are a few um long, and drive the
+  long hit route from a larger buffer.
+
 Testbench that never saw the drawing
   The disc testbench instantiated disc_open, whose DAC loop is open for the
   Tian probe, so with the layout in place its delay, load and power still

@@ -97,7 +97,7 @@ The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and gi
 
 The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. The delay row has the least margin of the new rows (9.84 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 24.8 to 32.3 ns and the dead time after four times full scale, the width of its one hit, 0.27 to 0.66 us. The discriminator's own table, with its calibration, is in the datasheet.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The bandgap and the discriminator are not drawn yet.
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The discriminator is drawn by `layout/disc.tcl` (545 by 400 um) and has its own configuration, `signoff/disc.toml`, whose row is the trip point at code 50. The bandgap is not drawn yet.
 
 ![core layout](doc/core_layout.png)
 
@@ -114,7 +114,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
-| `make layout` | draws the core in Magic into `build/layout/core.gds` |
+| `make layout` | draws the core and the discriminator in Magic into `build/layout/` |
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
