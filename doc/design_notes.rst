@@ -734,7 +734,9 @@ Delay over the limit on the extracted block (open)
   18.8 fF, out3 9.4 fF and hit 61.8 fF on its run to the right edge. The next
   drawing must put xout, xout_sink and the output inverters directly above
   the mirror load, so that out2 and out3 are a few um long, and drive the
-  long hit route from a larger buffer.
+  long hit route from a larger buffer. The hits testbench on the extracted
+  core and discriminator reads 11.87 ns on the low range and 11.00 ns on the
+  high range at tt, so hit_delay is missed as well.
 
 Testbench that never saw the drawing
   The disc testbench instantiated disc_open, whose DAC loop is open for the
