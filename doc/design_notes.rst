@@ -870,6 +870,81 @@ Pole at code 3 outside its window
   more than the plan's estimate, because it also carries the amplifier's finite
   loop gain. The row stays as written and is listed in ``signoff/pending``.
 
+Discriminator layout
+--------------------
+
+The discriminator is drawn by ``layout/disc.tcl`` (545 by 400 um). The two
+pairs sit in one row of eight single-finger halves (inp, thp, thn, inn, inn,
+thn, thp, inp), their eight tail halves in four rows of two below them, the
+loads beside the pairs and the two degeneration resistors outside the loads,
+each pair of resistors drawn as mirror images. The DAC's units are rows of one
+pfet each, every row a run of 2 um fingers with the strips vdd, middle node,
+output, middle node, and each bit's rows spread over the array so that its
+centroid lies near the middle. The outputs leave the array on the side that
+faces the switches, which sit beside the preamplifier.
+
+Snaked resistors extracted short
+  The first LVS read xras and xrbs at L=305.28 um against 314 um, the loads
+  at 108.62 um against 113.3 um and the 0.35 um resistors about 4 um short,
+  because Magic does not count the ends of a generated snake as the netlist's
+  length does. Each snake's segment length now adds the shortfall that LVS
+  reported for its width and segment count, and every resistor now extracts
+  within 0.2% of its netlist length (xrop and xron 99.675 um against 99.5 um,
+  xrref 1914.8 um against 1913 um).
+
+Vias on both strips of a 0.15 um gate
+  The strips of a minimum-length device are 0.44 um apart, and two via pads
+  at one height broke the metal1 spacing (33 errors in KLayout). Each via now
+  sits 0.1 um outside its strip. The lone lower gate pad of a single-finger
+  device was under the metal1 area rule (24 errors) and is widened to 0.4 um.
+
+Gate lines across the array's output bars
+  The mirror's pgate line and the hysteresis source's gate line crossed the
+  left edge of the array at the height of a row's output bar, which gave
+  metal2 spacing errors and, for the hysteresis gate, a short between pgate
+  and an output. The mirror's line rises on metal3 between two rows, and the
+  hysteresis source's gate sits 0.72 um higher.
+
+Open nets at metal3 jumps
+  LVS split en_b, out3 and every th pin, because metal2 wires met a metal3
+  jump between its ends, where no via was drawn, and the th spines stopped
+  above the wire to their switch. Each such crossing now has its via.
+
+Power and delay of the first drawing
+  The first drawing gave the tails four fingers of 10 um (nf=10 of 4 um in
+  the netlist) and xgain_tail four of 12 um, with the pair's bars running the
+  full 108 um between loads at the block's edge. On the disc testbench at tt
+  the supply current rose from 58.3 to 62.7 uA (0.125 mW against 0.12 mW),
+  because the kit's models are binned by finger width, so the wider fingers
+  no longer mirror xnbias at the netlist's ratio. The delay rose from 8.47 to
+  11.49 ns, with 29.4 fF of wiring on each of xa and xb, 6.4 fF of it between
+  the two. The tails are now four rows of two halves with the netlist's 4 um
+  fingers (A C, D B, B D, C A from the bottom), xgain_tail is two rows of six
+  4 um fingers, the loads stand beside the pairs as snakes of six segments,
+  and each bar spans only its own taps.
+
+Delay over the limit on the extracted block (open)
+  With the drawn block extracted, the disc testbench at tt reads a delay of
+  11.57 ns against the 10 ns limit (8.47 ns from the netlist), while the
+  power (0.1172 mW), the load on inp and inn (68.3 and 67.7 fF) and the
+  hysteresis (3.55 to 3.62 mV) hold. Shortening xa and xb from 29.4 to
+  20.7 fF of wiring moved the delay by less than 0.1 ns, so the preamplifier
+  is not the cause. The slow nodes are those of the second stage and the
+  output: out2 carries 13.7 fF of wiring on its 50 um climb to xout, sg
+  18.8 fF, out3 9.4 fF and hit 61.8 fF on its run to the right edge. The next
+  drawing must put xout, xout_sink and the output inverters directly above
+  the mirror load, so that out2 and out3 are a few um long, and drive the
+  long hit route from a larger buffer. The hits testbench on the extracted
+  core and discriminator reads 11.87 ns on the low range and 11.00 ns on the
+  high range at tt, so hit_delay is missed as well.
+
+Testbench that never saw the drawing
+  The disc testbench instantiated disc_open, whose DAC loop is open for the
+  Tian probe, so with the layout in place its delay, load and power still
+  came from the netlist. It now measures the drawn disc, and probes the loop
+  on a copy of disc_open with its own supply and bandgap, so pm_dac remains
+  a schematic figure.
+
 Model
 -----
 

@@ -99,6 +99,8 @@ The hits testbench calibrates each range at rest, as a production threshold scan
 
 The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um.
 
+The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The discriminator is drawn by `layout/disc.tcl` (545 by 400 um) and has its own configuration, `signoff/disc.toml`, whose row is the trip point at code 50. The bandgap is not drawn yet.
+
 ![core layout](doc/core_layout.png)
 
 shaper2 is drawn too, with its two halves as mirror images about the vertical axis: the input pair, the fold sources and the fixed sinks in common-centroid rows at the centre, each half's T networks and trim banks at its side, and the common-mode sense resistors and the loop zero above the amplifier. Its own configuration, `signoff/shaper2.toml`, holds one row on shaper2 alone: the damping of its pole pair from an .ac run with ideal inputs and bias, at the code whose natural frequency lies nearest 6.3 MHz (limit 0.72 to 0.87, intended 0.80). A run of that configuration on this branch, outside CI, ended in SIGNOFF PASS with 0.728 (ff_hot) to 0.792 (ss_cold) on the extracted block, and caught its planted fault, the left sense resistor with its terminals swapped, in LVS. The drawn shaper2 is 280 by 305 um. The channel's configuration now simulates shaper2 from its extraction, and the table above predates that.
@@ -131,6 +133,8 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | `make layout` | draws the core and shaper2 in Magic into `build/layout/` |
 
 | `make layout` | draws the core, the reference and shaper1 in Magic into `build/layout/` |
+
+| `make layout` | draws the core and the discriminator in Magic into `build/layout/` |
 | `make schematic` | runs every testbench with every block from its SPICE netlist |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
