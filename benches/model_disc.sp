@@ -19,9 +19,10 @@
 .param vmid={(thcode - 40)*2m} vfrom={vmid - 40m} vto={vmid + 40m + fast*140m}
 .param rate={2e3 + fast*(8e6 - 2e3)} hold={2u - fast*1.5u} span={(vto - vfrom)/rate}
 
-* supply, bias and reference
+* supply, and the whole reference for vbg and ibd, as the channel places it
 vsup vdd 0 {vdd}
-xbg vdd 0 vbg ibd bandgap
+xref vdd 0 ibc ib1 ib1q ib2 vcm vbg ibd reference
+rbias ibc 0 20k
 ven en 0 {vdd}
 
 * threshold pins

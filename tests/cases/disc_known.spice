@@ -24,9 +24,9 @@ rbd ibd vss 100k
 rbg vbg vss 1meg
 .ends
 
-* bandgap that the testbench places, a 1.2 V source and 2 uA into a resistor
-.subckt bandgap vdd vss vbg ibd
+* reference that the testbench places, a 1.2 V source and 2 uA into a resistor
+.subckt reference vdd vss ibc ib1 ib1q ib2 vcm vbg ibd
 vref vbg vss 1.2
 iout vdd ibd 2u
 rload ibd vss 300k
-.ends bandgap
+.ends reference
