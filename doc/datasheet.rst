@@ -366,7 +366,30 @@ Plots
 
 .. figure:: core_layout.png
 
-   The drawn core, 660 by 454 um.
+   The drawn core, 517.5 by 478.8 um, with the input's shielded line on the
+   right of the capacitor and triode arrays.
+
+.. figure:: shaper1_layout.png
+
+   shaper1, 263.3 by 115 um, one layout for both instances.
+
+.. figure:: shaper2_layout.png
+
+   shaper2, 280 by 305 um, its halves mirrored about the vertical axis.
+
+.. figure:: reference_layout.png
+
+   The reference with its bandgap, 478.5 by 132 um.
+
+.. figure:: disc_layout.png
+
+   The discriminator, 545 by 400 um.
+
+The figures above come from the CI run on commit 3f27e06, with the core alone
+drawn and the other blocks from their netlists. Every block is now drawn, and
+the channel is simulated with every block extracted. With all five blocks
+extracted, the low-range peaking time reads 80.87 ns at ss_hot and the drawn
+discriminator is slower than 10 ns, as the README and the design notes give.
 
 Each plot carries the run that made it in its footer. ``make plots`` runs the
 model and noise testbenches and the trim sweep at tt and draws the plots with

@@ -698,6 +698,29 @@ Gain ratio high after the input was redrawn
   in the wrong direction (68 fF) gave 4.004 to 4.111. The core's own row reads
   96.97 to 97.77% of the ideal high-range gain.
 
+Channel with every block drawn
+  The CI run on commit 118d9fb simulates every block from its extraction. Its
+  channel testbench at the five corners gave gains of 5.22 to 5.51 mV/fC on the
+  high range and 20.63 to 22.25 mV/fC on the low range, a gain ratio of 3.932 to
+  4.040, 6.08 mW at tt (5.97 to 6.21 mW in the 11 mismatch samples that had finished) and
+  a low-range peaking time of 80.87 ns at ss_hot, over its 80.5 ns limit. The
+  trim sits at code 0 there. With the core and shaper2 extracted it read 79.90
+  ns, and shaper1's drawn R1, 1.5% longer than its netlist, adds the rest. The
+  row and the whole-channel row (15.53% there) stand in ``signoff/pending``. A
+  fix is to shorten xrbase by the length that its units' contact ends add and to
+  make shaper2's networks about 1% faster, then run the slow and fast corners.
+
+CI time with every block drawn
+  Each channel testbench run took 7 to 11 minutes in that CI run, eight at a
+  time on 8 cores, against about 4 minutes with the core alone extracted, and
+  the channel testbench alone took about 35 minutes of it. The model testbench's
+  block runs at tt took more than its 20 minute time-out outside CI, so the model
+  benches now have 60 minutes. The whole run is far over the 30 minutes aimed at
+  (the run on commit 3f27e06 took 39 min 35 s), and it had not finished when
+  these notes were written. The channel's 20 mismatch samples and the planted
+  faults that rerun the channel and the model at every corner are the first
+  candidates to move to shorter testbenches or to make targets.
+
 Shaper2 layout
 --------------
 
@@ -868,7 +891,19 @@ Pole at code 3 outside its window
   gives 29.65 ns and the netlist 29.49 ns, and at ss_hot, where the layout gives
   53.046 ns against 53.04 ns. The pole at a fixed code spreads by -27% to +31%,
   more than the plan's estimate, because it also carries the amplifier's finite
-  loop gain. The row stays as written and is listed in ``signoff/pending``.
+  loop gain. The row stays, as a stretch row listed in ``signoff/pending``,
+  beside the binding row below.
+
+Trimmed pole as the block's row
+  The channel trims shaper1 and shaper2 together, so a pole at a fixed code is
+  not a figure that the block must hold. The shaper1 testbench now also sweeps
+  the eight codes and keeps the one nearest 40.8 ns, as a trim would. The codes
+  step by 3.0 ns at code 0 and 4.0 ns at code 7 (30.83 to 55.32 ns at tt,
+  extracted), so a trimmed pole lies within 2 ns of 40.8 ns wherever the codes
+  cover the corner, and the binding row holds it within 38.4 to 43.2 ns. A
+  local run at tt, ff_cold and ss_hot on the extracted block gave 40.37 ns
+  (code 3), 40.71 ns (code 7) and 40.45 ns (code 0), so the fast and slow corners
+  sit at the two ends of the trim range.
 
 Discriminator layout
 --------------------
@@ -947,6 +982,14 @@ Testbench that never saw the drawing
 
 Model
 -----
+
+Discriminator run of the model without a bandgap
+  With the reference drawn, the netlist that the model testbench's block runs
+  include holds the extracted reference and no bandgap subcircuit of its own,
+  so the discriminator run stopped at its bandgap instance. It now places the
+  whole reference, as the channel does, with a resistor on ibc, so the model's
+  trip point, LSB, hysteresis and delay come from the drawn bandgap and the drawn
+  discriminator.
 
 Shaper1's loop lag left out
   The first model had shaper2's fitted real pole as its only lag. At tt with the

@@ -98,8 +98,10 @@ samples where the row has them, unless a row says otherwise.
 21  Datasheet gave typical figures as worst      medium    every datasheet entry gives the worst corner beside  the datasheet against the CI run's table
                                                            the typical figure; peaking time at 10 pF and each
                                                            range change's excursion are printed
-22  Input net couples to bias and range lines    medium    open: the input is redrawn as a short shielded       open until every block is drawn
-                                                           route with the other blocks
+22  Input net couples to bias and range lines    medium    the input runs up its own metal4 line beside the     couplings of in on the extracted core (vgf
+                                                           arrays, over a vss metal3 plane and between vss      0.05 fF, rangeh 0.11 fF, none to ibcf,
+                                                           guards, and crosses no routing channel; xcf5 set to  ibc, pzq, rangeb); supply_low and
+                                                           43 fF for the new wiring                             supply_high (met)
 23  CSA output cascode at its edge at ff_hot     low       fold sink family four times as wide, xm4 three       inl_corners, 0.268% at ff_hot (printed);
                                                            times, xb3 W=3.0: xm4 has 0.19 V against 0.09 V of   the design notes' scratch deck
                                                            vdsat at the 165 fC peak at ff_hot (schematic)
@@ -128,6 +130,8 @@ their netlists, core extracted).
                                                            hysteresis steered by hit in the DAC                 disc_hyst 2.39 to 3.32 mV (met)
 29  The crosstalk row would let a neighbour      medium    open: crosstalk judged with the neighbour's noise    open until the array
     fire                                                   and a five-sigma threshold
-30  The drawings came before the circuits        medium    circuits settled first; the load is read as input    disc_load 54.1 fF (met); the layout part
-                                                           admittance in an .ac run                             open until the blocks are drawn
+30  The drawings came before the circuits they   medium    circuits settled first, then every block drawn with  disc_load (met); the tile and its LVS
+    draw                                                   its own configuration; the wire loads between        against the channel are open until the
+                                                           blocks sit in a testbench include; the load is read  tile is drawn
+                                                           as input admittance
 ==  ===========================================  ========  ===================================================  ==========================================

@@ -15,10 +15,10 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 ## Results
 
-Three sources give the figures below, each worst over the five corners and over the 20 mismatch samples where the row has them.
+The table below comes from the CI run on commit 3f27e06, when only the core was drawn, and from `make schematic` on commit 2a6bb2a. Every block is drawn since then, and the channel's configuration now simulates every block from its extraction. A CI run on commit 118d9fb with every block extracted was still running when this was written, and its figures are not in the table yet. The design notes give the channel's figures with the blocks drawn, from local runs. A schematic run of every testbench at the five corners without mismatch samples (`signoff sim` with `--schematic --samples 0`, commit 1a6b9ef) misses three rows on the schematic alone, because shaper2's MIM parts were made 4.5% smaller for its drawn wiring: the low-range peaking time at ss_hot (81.09 ns against 80.5 ns), the whole-channel row there (15.8% against 15%) and the hit delay at ss_cold (10.03 ns against 10 ns). The judged run is the extracted one.
 
-- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 3f27e06. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2, the reference with its bandgap and the discriminator from their SPICE netlists. This is the run that is judged. The whole CI run took 39 min 35 s on 8 cores, of which the five planted faults took 20 min 3 s, while the model's records ran beside it.
-- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist, before the bandgap, the discriminator and the 60 pF capacitor on ibcf (xcn1, 25 pF then) were added. It has no column for the rows added since. The core's netlist has no estimated wire loads, because the drawn core takes them from extraction.
+- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 3f27e06. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2, the reference with its bandgap and the discriminator from their SPICE netlists. The whole CI run took 39 min 35 s on 8 cores, of which the five planted faults took 20 min 3 s, while the model's records ran beside it.
+- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist, before the bandgap, the discriminator and the 60 pF capacitor on ibcf (xcn1, 25 pF then) were added. It has no column for the rows added since.
 - Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (core extracted), at the trim code that the channel's own trim run picked there.
 
 The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's. The discriminator and bandgap rows come from their SPICE netlists in the same run, the hits rows from the whole channel with its extracted core.
@@ -97,23 +97,25 @@ The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and gi
 
 The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. The delay row has the least margin of the new rows (9.84 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 24.8 to 32.3 ns and the dead time after four times full scale, the width of its one hit, 0.27 to 0.66 us. The discriminator's own table, with its calibration, is in the datasheet.
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um.
+## Layout
 
-The core alone has its own configuration, `signoff/core.toml`, of kind analog. On the same CI run it ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, extraction, and its own row, the CSA's charge gain on the high range (limit 95 to 105% of 1/Cf). The drawn core is 660 by 454 um. The discriminator is drawn by `layout/disc.tcl` (545 by 400 um) and has its own configuration, `signoff/disc.toml`, whose row is the trip point at code 50. The bandgap is not drawn yet.
+Every block is drawn by its own Magic script from the PDK's device generators, and `layout/draw.tcl` holds the few primitives that every script uses (vias, via stacks, wires, pins, device placement). Each drawn block has its own configuration of kind analog with DRC in the kit's KLayout deck and Magic's full rules, LVS against its netlist, extraction with capacitance only, and one row of its own on the block alone. The channel's configuration lists the five blocks with their layouts, so every testbench simulates the channel with every block extracted. The wire loads between blocks, which only the channel tile will draw, are estimates in `benches/wires.inc`, loaded by the testbenches and not by the channel netlist.
+
+| Block | Script | Size (um) | Matching | Own row | Limit | Extracted, five corners |
+|---|---|---|---|---|---|---|
+| core | `layout/core.tcl` | 517.5 x 478.8 | input and replica devices in one common-centroid diffusion, Cf, Cpz and Cq units in a common-centroid MIM array with dummies, triode units on a plan symmetric about its centre, the input on its own shielded line | csa_gain_high, CSA charge gain on the high range | 95 to 105% of 1/Cf | 96.97 to 97.77% (CI on commit 118d9fb) |
+| shaper1 | `layout/shaper1.tcl` | 263.3 x 115 | R1 as matched poly units with dummies, C1 banks as MIM units, one layout for both instances | shaper1_tau_trimmed, real pole at the code nearest 40.8 ns | 38.4 to 43.2 ns | 39.51 to 42.61 ns (local run on commit 118d9fb) |
+| shaper2 | `layout/shaper2.tcl` | 280 x 305 | halves mirrored about the vertical axis, input pair, fold sources and sinks in common-centroid rows | shaper2_zeta, damping of the pole pair at the trimmed code | 0.72 to 0.87 | 0.728 to 0.792 (local run on commit 308c890, before the merge) |
+| reference | `layout/reference.tcl` | 478.5 x 132 | beta pair in common centroid, PMOS mirror in one interdigitated array with dummies, resistors with dummies, the bandgap's pnp devices in a 3 x 3 common-centroid array | reference_vbg, bandgap voltage of the reference alone | 1.15 to 1.27 V | 1.2328 to 1.2356 V (local run on the branch that drew it, before the merge) |
+| disc | `layout/disc.tcl` | 545 x 400 | input and threshold pairs in one common-centroid row, tails in common centroid, DAC units in one array | disc_trip50, rising trip point at code 50 | 18 to 22 mV | 18.90 to 19.74 mV (CI on commit 118d9fb) |
+
+Each of these runs ended in SIGNOFF PASS. In the CI run on commit 118d9fb the core and the discriminator did, and that run had not reached the other three when this was written. The planted layout fault of shaper2, its left sense resistor with its terminals swapped, fails LVS. The hysteresis fault and the reference's kick fault are now patched into the layouts too, and the pole-zero dummy fault still fails LVS of the core. The input of the core runs from its pin on the bottom edge up a metal4 line over a vss plane and between vss guards, and crosses no routing channel. Its coupling to the bias and range lines fell from about 42 fF to 0.2 fF, as `doc/design_notes.rst` gives. The drawn discriminator is too slow. Its delay and the channel's hit delay miss their 10 ns limit once it is extracted and stand in `signoff/pending`.
 
 ![core layout](doc/core_layout.png)
-
-shaper2 is drawn too, with its two halves as mirror images about the vertical axis: the input pair, the fold sources and the fixed sinks in common-centroid rows at the centre, each half's T networks and trim banks at its side, and the common-mode sense resistors and the loop zero above the amplifier. Its own configuration, `signoff/shaper2.toml`, holds one row on shaper2 alone: the damping of its pole pair from an .ac run with ideal inputs and bias, at the code whose natural frequency lies nearest 6.3 MHz (limit 0.72 to 0.87, intended 0.80). A run of that configuration on this branch, outside CI, ended in SIGNOFF PASS with 0.728 (ff_hot) to 0.792 (ss_cold) on the extracted block, and caught its planted fault, the left sense resistor with its terminals swapped, in LVS. The drawn shaper2 is 280 by 305 um. The channel's configuration now simulates shaper2 from its extraction, and the table above predates that.
-
-![shaper2 layout](doc/shaper2_layout.png)
-
-The reference with its bandgap is drawn too, as one cell of 478.5 by 132 um, and has its own configuration, `signoff/reference.toml`. Its row holds the bandgap voltage of the extracted reference alone within the 1.15 to 1.27 V of the channel's bandgap row. It is not part of the CI run above. A local `signoff run signoff/reference.toml` on the branch that drew it ended in SIGNOFF PASS, with vbg from 1.2328 to 1.2356 V over the five corners. The figures of that run and of the channel with the extracted reference are in `doc/design_notes.rst`. Shaper2 and the discriminator are not drawn yet.
-
-![reference layout](doc/reference_layout.png)
-
-Shaper1 is drawn as one cell of 263.3 by 115 um, which both instances use, with its own configuration, `signoff/shaper1.toml`. It passes DRC and LVS. Its row, the time constant at trim code 3 within 0.75 to 1.30 times 40.8 ns, is missed at ff_cold and ss_hot and stands in `signoff/pending`, as the design notes explain.
-
 ![shaper1 layout](doc/shaper1_layout.png)
+![shaper2 layout](doc/shaper2_layout.png)
+![reference layout](doc/reference_layout.png)
+![disc layout](doc/disc_layout.png)
 
 Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
 
@@ -121,21 +123,16 @@ The datasheet for a designer who places this channel is `doc/datasheet.rst`, wit
 
 ## Using it
 
-You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. The channel's and the core's configurations ended in SIGNOFF PASS on the CI run above, before shaper2 was drawn. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing.
-
-You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. On the CI run above the channel's and the core's configurations ended in SIGNOFF PASS. In local runs the reference's ends in SIGNOFF PASS and shaper1's in SIGNOFF OPEN. `signoff/pending` lists what is still unmet, with its reason: the high-range stretch ENC row, which gates nothing, and shaper1's time constant at code 3.
+You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 with NumPy, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `make plots` also needs Matplotlib, which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off, and a run whose failures all stand in `signoff/pending` ends in SIGNOFF OPEN. `signoff/pending` lists what is still unmet, with its reason: the two stretch rows (the high-range ENC and shaper1's pole at a fixed code), and the drawn discriminator's delay and the channel's hit delay.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole channel at the typical corner and prints its figures |
 | `make test` | runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make check` | runs the tests of the measurement scripts alone |
-| `make layout` | draws the core and shaper2 in Magic into `build/layout/` |
-
-| `make layout` | draws the core, the reference and shaper1 in Magic into `build/layout/` |
-
-| `make layout` | draws the core and the discriminator in Magic into `build/layout/` |
-| `make schematic` | runs every testbench with every block from its SPICE netlist |
+| `make layout` | draws every block in Magic into `build/layout/` |
+| `make pictures` | renders each drawn block to `doc/BLOCK_layout.png` |
+| `make schematic` | runs every testbench with every block from its SPICE netlist (`JOBS=N` sets the cores, 8 by default) |
 | `make crossings` | runs each block's testbenches at the eight crossings of transistor and passive corners, outside CI, and writes `doc/crossings.md` |
 | `make model-params` | runs the model testbench at tt and keeps its parameter file as `model/params_tt.svh` |
 | `make records` | runs the model's long records (ENC against detector capacitance, gain curve, pile-up, noise hit rate against the threshold) into `doc/records/` |
@@ -159,17 +156,10 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE file for each block (core, shaper1, shaper2, reference with its bandgap, disc), the shared inverter cell (inv.spice) and the channel (pavcsa.spice) |
-| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper2, shaper2's pole pair on its own, core, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
+| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper1, shaper2, shaper2's pole pair on its own, core, reference, the discriminator's scan, drift, hysteresis, trip point and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli and the wire loads between blocks (wires.inc), the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
 | model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
-| layout/ | the Magic scripts that draw the core and shaper2 from the PDK's device generators, their shared drawing primitives, and the script that renders their pictures |
+| layout/ | the shared drawing primitives (draw.tcl), one Magic script for each block from the PDK's device generators, the placement and routing procedures that the reference and shaper1 scripts share (devices.tcl), and the script that renders the pictures |
 | sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
 | tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml and shaper2.toml for the drawn blocks), the locked limits and the pending list |
-
-| benches/ | ngspice testbenches (channel, hits, noise, supply rejection, power-up, loops, linearity, startup, bandgap, shaper1, shaper2, core, reference, the discriminator's scan, drift, hysteresis and block testbench, the model's core, shaper and discriminator block runs, trim sweep), the shared stimuli, the measurement scripts that they source (trim, peak, pulse, gain per electron, operating point, Tian probe, linearity fit, noise ranking, supply noise integral, ready time, biquad fit, step, hit counting, threshold calibration, trip point, DNL and INL), and the model testbench's script (model.py) |
-| model/ | the SystemVerilog model of the channel with its discriminator, its testbenches (pulse, self-checking, ENC, gain curve, pile-up, noise hit rate) and its parameters at tt, generated by `make model-params` |
-| layout/ | the shared drawing primitives, the Magic scripts that draw the core, the reference and shaper1 from the PDK's device generators, and the script that renders their pictures |
-| sweeps/ | the configurations of the crossings and of the trim sweep for the plots |
-| tests/ | tests of the measurement scripts and of the model, with their inputs in tests/cases/ (the model's planted bugs among them), and the planted circuit and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (pavcsa.toml for the channel, core.toml, reference.toml and shaper1.toml for the drawn blocks), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pavcsa.toml for the channel, and core.toml, shaper1.toml, shaper2.toml, reference.toml and disc.toml for the drawn blocks, which include the corners in common/analog.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots with their script (plots.py), the model's records, design notes, the design review table, the crossings table and the layout picture |
