@@ -713,7 +713,7 @@ Channel with every block drawn
 CI time with every block drawn
   Each channel testbench run took 7 to 11 minutes in that CI run, eight at a
   time on 8 cores, against about 4 minutes with the core alone extracted, and
-  the channel testbench alone took about 35 minutes of it. The model testbench's
+  the channel testbench alone took about 40 minutes of it. The model testbench's
   block runs at tt took more than its 20 minute time-out outside CI, so the model
   benches now have 60 minutes. The whole run is far over the 30 minutes aimed at
   (the run on commit 3f27e06 took 39 min 35 s), and it had not finished when
