@@ -6,7 +6,7 @@
 
 vsup vdd 0 {vdd}
 
-* bias and the channel's loads, at trim code 3
+* bias and the channel's loads, starting at trim code 3 for the operating point
 iib vdd ib dc 10u
 xdut vdd 0 ib in out out tp0 tp1 tp2 shaper1
 cpz in 0 2p
