@@ -6,7 +6,7 @@ CONFIG := signoff/pavcsa.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all channel test check layout pictures signoff schematic crossings model-params records plots clean
+.PHONY: all channel test check layout pex pictures signoff schematic crossings model-params records plots clean
 
 all: channel
 
@@ -30,13 +30,22 @@ layout: build
 	  $(MAGIC) layout/$$block.tcl </dev/null; \
 	done
 
+# Extract each drawn block in its own configuration, then merge the parallel
+# fingers of its transistors, which Magic gives one by one, for the channel's runs
+pex: layout
+	@set -e; for block in $(DRAWN); do \
+	  echo "make: extracting $$block"; \
+	  signoff extract signoff/$$block.toml $$block; \
+	  python3 layout/merge_fingers.py build/extracted/$$block.spice build/pex/$$block.spice; \
+	done
+
 # pictures of the drawn blocks for the documents
 pictures: layout
 	@set -e; for block in $(DRAWN); do \
 	  $(PYTHON_EXE) layout/picture.py build/layout/$$block.gds doc/$${block}_layout.png --cell $$block; \
 	done
 
-signoff: build layout
+signoff: build layout pex
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "make: signoff run $$config"; \

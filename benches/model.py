@@ -16,6 +16,7 @@ ELECTRON = 1.602176634e-19
 
 # Files whose subcircuits signoff supplies in $SIGNOFF_NETLIST
 CELL_FILES = {"inv.spice", "reference.spice", "core.spice", "shaper1.spice", "shaper2.spice", "disc.spice"}
+BLOCKS = {"core", "shaper1", "shaper2", "reference", "disc"}
 
 # Pulses and range changes of the core testbench. Each change is made once 5 us
 # after a pulse and once 2.5 us after one, with the pulse's start and range.
@@ -450,8 +451,14 @@ def main():
     (folder/".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    extracted = "extracted by Magic" in pathlib.Path(netlist).read_text()
-    source = "core extracted, other blocks schematic" if extracted else "every block schematic"
+    extracted = re.findall(r"^\* (\w+), extracted by", pathlib.Path(netlist).read_text(), re.M)
+    schematic = sorted(BLOCKS - set(extracted))
+    if not schematic:
+        source = "every block extracted"
+    elif extracted:
+        source = f"{', '.join(sorted(extracted))} extracted, {', '.join(schematic)} schematic"
+    else:
+        source = "every block schematic"
 
     # whole channel on transistors, for its trim code and the comparison
     channel = figures(run_ngspice(folder, "channel", prepare_deck(ROOT/"benches"/"channel.sp", header, netlist)))

@@ -706,9 +706,23 @@ Channel with every block drawn
   a low-range peaking time of 80.87 ns at ss_hot, over its 80.5 ns limit. The
   trim sits at code 0 there. With the core and shaper2 extracted it read 79.90
   ns, and shaper1's drawn R1, 1.5% longer than its netlist, adds the rest. The
-  row and the whole-channel row (15.53% there) stand in ``signoff/pending``. A
-  fix is to shorten xrbase by the length that its units' contact ends add and to
-  make shaper2's networks about 1% faster, then run the slow and fast corners.
+  row and the whole-channel row (15.53% there) stood in ``signoff/pending``.
+
+Low-range peaking time at ss_hot
+  The trim runs at 27 C and 1.8 V, and at ss it picks code 0 from a peaking
+  time of 90.9 ns at code 3 (ideal code 0.13), so ss_hot carries the
+  peaking time's rise from 27 to 70 C untrimmed. xrbase is drawn as five units
+  of 53.968 um, whose ten contact heads make R1 at code 0 90.8 kOhm where the
+  single resistor of the netlist gave 89.3 kOhm. The units are now 51.42 um in
+  the layout and in the netlist, which draws xrbase as the same five units, so
+  R1 at code 0 is 86.6 kOhm in both, 3% under the first netlist's value. The
+  channel testbench on every block extracted (``signoff sim``, one corner at a
+  time, fingers merged) then gave a low-range peaking time of 80.04 ns at
+  ss_hot (code 0) against 80.87 ns, 69.40 and 72.27 ns at tt (code 2, as
+  before) and 65.99 and 68.35 ns at ff_cold (code 6). The high-range gain fell
+  from 5.47 to 5.35 mV/fC at tt, and the worst whole-channel error is 14.35% at
+  ss_hot. Shaper1's trimmed pole reads 39.31 ns at ff_cold and 42.46 ns at
+  ss_hot on the block alone.
 
 CI time with every block drawn
   Each channel testbench run took 7 to 11 minutes in that CI run, eight at a
@@ -720,6 +734,24 @@ CI time with every block drawn
   these notes were written. The channel's 20 mismatch samples and the planted
   faults that rerun the channel and the model at every corner are the first
   candidates to move to shorter testbenches or to make targets.
+
+Extracted transistors simulated finger by finger
+  Magic extracts every finger of a transistor as a device of its own, so the
+  five drawn blocks gave 2142 transistors where their netlists have about 260,
+  and one channel testbench run took 6 min 53 s at tt on one core. The CI run
+  on two cores did not finish within its two hours. ``make pex`` now extracts
+  each block in its own configuration and merges the parallel fingers of each
+  transistor (same terminals, model, width and length) into one instance with
+  m and mult (``layout/merge_fingers.py``). The kit's models read mult for the
+  spread of a mismatch sample, so one instance draws the spread that its
+  fingers give together. The channel's configuration simulates these netlists,
+  which signoff matches against the schematics. The 2142 fingers became 385
+  instances, and the ngspice run of the channel testbench at tt took 43 s
+  against 6 min 53 s. Its figures moved by less than 0.02% (5.4723 against
+  5.4724 mV/fC on the high range, 72.937 against 72.950 ns on the low range,
+  6.0848 mW on both). At ss_hot the merged netlists give a low-range peaking
+  time of 80.8724 ns, where the CI run on commit 118d9fb read 80.87 ns finger
+  by finger.
 
 Shaper2 layout
 --------------

@@ -33,10 +33,10 @@ proc feedback {} {
     global heads
     puts "shaper1: R1 and C1"
     set x 3.0
-    lassign [resistors xrdummy1 1.0 53.968 1 $x 6] dummy top
+    lassign [resistors xrdummy1 1.0 51.42 1 $x 6] dummy top
     lappend dummies [lindex $dummy 0] $top
     set x [expr {$x + 3.66}]
-    lassign [resistors xrbase 1.0 53.968 5 $x 6] base base_top bottom
+    lassign [resistors xrbase 1.0 51.42 5 $x 6] base base_top bottom
     set x [expr {$x + 9.58}]
     lassign [resistors xrseg4 1.0 50.17 1 $x 6] seg4 seg4_top
     set x [expr {$x + 3.66}]
@@ -44,7 +44,7 @@ proc feedback {} {
     set x [expr {$x + 3.66}]
     lassign [resistors xrseg1 1.0 12.71 1 $x 6] seg1 seg1_top
     set x [expr {$x + 3.66}]
-    lassign [resistors xrdummy2 1.0 53.968 1 $x 6] dummy top
+    lassign [resistors xrdummy2 1.0 51.42 1 $x 6] dummy top
     lappend dummies [lindex $dummy 0] $top
 
     # dummies on the ring

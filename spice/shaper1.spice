@@ -60,7 +60,11 @@ XINV2 tp2 tp2_inv vdd vss pavcsa_inv
 XBUF2 tp2_inv tp2_buf vdd vss pavcsa_inv
 
 * feedback resistor R1
-XRBASE out_f r1_a vss sky130_fd_pr__res_high_po w=1 l=269.84 $ code 0 value, 89.3 kOhm
+XRBASE1 out_f r1_base1 vss sky130_fd_pr__res_high_po w=1 l=51.42 $ code 0 value in the five drawn units, 86.6 kOhm with their heads
+XRBASE2 r1_base1 r1_base2 vss sky130_fd_pr__res_high_po w=1 l=51.42
+XRBASE3 r1_base2 r1_base3 vss sky130_fd_pr__res_high_po w=1 l=51.42
+XRBASE4 r1_base3 r1_base4 vss sky130_fd_pr__res_high_po w=1 l=51.42
+XRBASE5 r1_base4 r1_a vss sky130_fd_pr__res_high_po w=1 l=51.42
 XRSEG4 r1_a r1_b vss sky130_fd_pr__res_high_po w=1 l=50.17 $ 4 LSB, 16.2 kOhm
 XRSEG2 r1_b r1_c vss sky130_fd_pr__res_high_po w=1 l=25.20 $ 2 LSB, 8.1 kOhm
 XRSEG1 r1_c in vss sky130_fd_pr__res_high_po w=1 l=12.71 $ 1 LSB, 4.06 kOhm
