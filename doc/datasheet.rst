@@ -41,7 +41,7 @@ outp, outn              output     differential output, common mode near vdd/2
 
 The digital inputs are static CMOS levels. Each is driven through 1 kOhm in every
 testbench. The range pin may change at any time. A change puts a pulse on the
-output (up to 191 mV, 23% of full scale, see known limits), and the output is
+output (up to 245 mV, 30% of full scale, see known limits), and the output is
 back within 1% of full scale 2 us later.
 
 Operating conditions
@@ -60,76 +60,74 @@ Charge                         positive, up to 165 fC (high) or 40 fC (low)
 Results
 -------
 
-Every figure below names its source: the extracted layout (the core from
-Magic's extraction of the drawn layout with capacitance only, the other blocks
-from their SPICE netlists), the schematic (every block from its SPICE netlist)
-or the model. The runs are:
+Every figure below names its source: the extracted layout (every block from
+Magic's extraction of its drawn layout with capacitance only), the schematic
+(every block from its SPICE netlist) or the model. The runs are:
 
 - CI: ``signoff run signoff/pavcsa.toml`` in ``.ci/run`` on a clean clone of
-  commit 94dc1ba, extracted core, before the bandgap and the discriminator were
-  added. The rows that they changed (power, and the discriminator's own) give
-  the CI run on commit 3f27e06 instead, and the README's table gives every row
-  of that run. Worst over the five corners (tt, ss and ff at
-  -20 and 70 C with the supply at its matching end) and, where a row has them,
-  over 20 fixed-seed mismatch samples at tt.
-- Schematic: ``make schematic`` on commit 2a6bb2a, with 25 pF on ibcf where
-  the circuit now has 60 pF.
-- Records: ``make records`` on the model with ``model/params_tt.svh``, commit 6cf32ed.
+  commit ceb40e3, every block extracted. Worst over the five corners (tt, ss
+  and ff at -20 and 70 C with the supply at its matching end) and, where a row
+  has them, over 20 fixed-seed mismatch samples at tt.
+- Schematic: ``make schematic`` on commit 2a6bb2a, before the bandgap and the
+  discriminator were added. The README gives it beside the extracted figures.
+- Records: ``make records`` on the model with ``model/params_tt.svh``, commit
+  6cf32ed, whose parameters came from block runs with the core alone extracted.
 
 ==================================================  ==================  ===============  ===================  =========
 Figure                                              Limit               Typical (tt)     Worst                Source
 ==================================================  ==================  ===============  ===================  =========
-Conversion gain, high range (5 and 10 pF)           4.25 to 5.75 mV/fC  5.07 mV/fC       5.33 (ff_cold)       extracted
-Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      20.4 mV/fC       21.4 (ff_cold)       extracted
-Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.96 to 4.02     3.917 (ss_cold)      extracted
-Gain ratio, 20 mismatch samples at tt               3.88 to 4.12        3.95 to 4.02     3.953 (sample 3)     extracted
-Peaking time at 5 pF, high range                    59.5 to 80.5 ns     72.3 ns          74.8 (ss_hot)        extracted
-Peaking time at 5 pF, low range                     59.5 to 80.5 ns     75.1 ns          78.2 (ss_hot)        extracted
-Peaking time at 10 pF, high range                   information         72.8 ns          75.4 (ss_hot)        extracted
-Peaking time at 10 pF, low range                    information         77.3 ns          80.7 (ss_hot)        extracted
-Undershoot at full scale                            1% max              0.07%            0.18% (sample 8)     extracted
-Tail 250 ns after the peak, high range              1% max              0.153%           0.200% (sample 7)    extracted
-Tail 250 ns after the peak, low range               1% max              0.083%           0.242% (sample 19)   extracted
-Differential offset, 3 sigma of 20 samples at tt    60 mV max           21.6 mV          21.6 mV              extracted
-Power, with bandgap and discriminator (3f27e06)     6.5 mW max at tt    6.09 mW          7.89 (ff_hot)        extracted
-Power, 20 mismatch samples at tt (3f27e06)          6.5 mW max          5.91 to 6.25 mW  6.25 (sample 18)     extracted
-ENC at 10 pF, low range                             800 e max           404 e            460 e (ss_hot)       extracted
-ENC at 10 pF, high range                            500 e (stretch)     924 e            1030 e (ss_hot)      extracted
-Supply noise as input charge, 1 mV rms, low range   150 e max           26 e             35 e (ff_cold)       extracted
-Supply noise as input charge, 1 mV rms, high range  150 e max           21 e             33 e (ss_cold)       extracted
-Ready time after power-up                           1 ms max            200 us           300 us (ss_cold)     extracted
-Phase margin, CSA                                   55 deg min          69.0 deg         63.4 (ss_hot)        extracted
-Phase margin, CMFB                                  55 deg min          71.5 deg         68.7 (ff_cold)       extracted
-Range change, distance from baseline after 2 us     1% of full scale    0.040%           0.059% (ss_hot)      extracted
-Range change, largest excursion, to the low range   information         -93 mV           -191 (ff_cold)       extracted
-Range change, largest excursion, to the high range  information         5 mV             113 (ff_cold)        extracted
-INL, 10 to 165 fC, high range                       1% (stretch)        0.088%           0.268% (ff_hot)      extracted
-Model peak against the transistors, high range      3% max              1.28%            1.80% (ss_cold)      model
-Model peak against the transistors, low range       3% max              1.54%            2.18% (ss_cold)      model
+Conversion gain, high range (5 and 10 pF)           4.25 to 5.75 mV/fC  5.35 mV/fC       5.40 (ff_cold)       extracted
+Conversion gain, low range (5 and 10 pF)            17 to 23 mV/fC      21.6 mV/fC       21.8 (ff_cold)       extracted
+Gain ratio, low over high (5 and 10 pF)             3.88 to 4.12        3.96 to 4.03     3.930 (ss_cold)      extracted
+Gain ratio, 20 mismatch samples at tt               3.88 to 4.12        3.96 to 4.04     3.961 (sample 8)     extracted
+Peaking time at 5 pF, high range                    59.5 to 80.5 ns     69.4 ns          76.6 (ss_hot)        extracted
+Peaking time at 5 pF, low range                     59.5 to 80.5 ns     72.3 ns          80.0 (ss_hot)        extracted
+Peaking time at 10 pF, high range                   information         69.9 ns          77.2 (ss_hot)        extracted
+Peaking time at 10 pF, low range                    information         74.4 ns          82.5 (ss_hot)        extracted
+Undershoot at full scale                            1% max              0.23%            0.32% (sample 1)     extracted
+Tail 250 ns after the peak, high range              1% max              0.051%           0.128% (sample 8)    extracted
+Tail 250 ns after the peak, low range               1% max              0.229%           0.325% (sample 1)    extracted
+Differential offset, 3 sigma of 20 samples at tt    60 mV max           -29.4 mV         -29.4 mV             extracted
+Power, with bandgap and discriminator               6.5 mW max at tt    6.08 mW          7.91 (ff_hot)        extracted
+Power, 20 mismatch samples at tt                    6.5 mW max          5.98 to 6.17 mW  6.17 (sample 1)      extracted
+ENC at 10 pF, low range                             800 e max           412 e            460 e (ss_hot)       extracted
+ENC at 10 pF, high range                            500 e (stretch)     918 e            1029 e (ss_hot)      extracted
+Supply noise as input charge, 1 mV rms, low range   150 e max           23 e             36 e (ff_hot)        extracted
+Supply noise as input charge, 1 mV rms, high range  150 e max           49 e             64 e (ff_hot)        extracted
+Ready time after power-up                           1 ms max            150 us           400 us (ss_hot)      extracted
+Phase margin, CSA                                   55 deg min          67.4 deg         62.5 (ss_hot)        extracted
+Phase margin, CMFB                                  55 deg min          68.5 deg         66.2 (ff_cold)       extracted
+Range change, distance from baseline after 2 us     1% of full scale    0.016%           0.030% (ss_hot)      extracted
+Range change, largest excursion, to the low range   information         -167 mV          -245 (ff_cold)       extracted
+Range change, largest excursion, to the high range  information         65 mV            171 (ff_cold)        extracted
+INL, 10 to 165 fC, high range                       1% (stretch)        0.103%           0.310% (ff_hot)      extracted
+Model peak against the transistors, high range      3% max              1.42%            1.82% (ss_cold)      model
+Model peak against the transistors, low range       3% max              1.63%            2.15% (ss_cold)      model
 Model testbench failures                            0                   0                0                    model
 ==================================================  ==================  ===============  ===================  =========
 
-Gain and peaking time at tt are at 5 pF. Power is specified at tt. The worst
-corners draw more (ss_cold 4.07, ss_hot 5.21, ff_cold 6.93 and ff_hot 7.75 mW).
-The full table of every row, with the schematic and the model beside the
-extracted core, is in the README. The model and the transistors agree at each
-corner as follows. The trim code is the one that the channel's trim run
-picked, and the model's parameters come from block runs at that code.
+Gain and peaking time at tt are at 5 pF. Power is specified at tt. The other
+corners draw 4.15 mW (ss_cold), 5.31 mW (ss_hot), 7.07 mW (ff_cold) and
+7.91 mW (ff_hot). The full table of every row, with the schematic and the
+model beside the extracted figures, is in the README. The model and the
+transistors agree at each corner as follows. The trim code is the one that the
+channel's trim run picked, and the model's parameters come from block runs at
+that code.
 
 =========  ====  =====================  =====================  ===============  ===============
 Corner     Code  Gain high, tr/model    Gain low, tr/model     tp high, tr/mod  ENC 10 pF low
 =========  ====  =====================  =====================  ===============  ===============
-tt         3     5.07 / 5.00            20.4 / 20.0            72.3 / 72.9      404 / 422 e
-ss_cold    0     5.02 / 4.93            20.1 / 19.6            73.2 / 73.3      402 / 420 e
-ss_hot     0     5.01 / 4.94            20.1 / 19.8            74.8 / 75.3      460 / 480 e
-ff_cold    6     5.33 / 5.27            21.4 / 21.1            65.3 / 65.9      353 / 367 e
-ff_hot     6     5.32 / 5.26            21.2 / 21.0            67.0 / 68.1      417 / 433 e
+tt         2     5.35 / 5.27            21.6 / 21.2            69.4 / 69.3      412 / 430 e
+ss_cold    0     5.11 / 5.02            20.5 / 20.1            75.1 / 74.3      402 / 421 e
+ss_hot     0     5.09 / 5.02            20.5 / 20.2            76.6 / 76.2      460 / 482 e
+ff_cold    6     5.40 / 5.33            21.8 / 21.5            66.0 / 66.2      353 / 366 e
+ff_hot     6     5.37 / 5.32            21.6 / 21.4            67.7 / 68.4      417 / 433 e
 =========  ====  =====================  =====================  ===============  ===============
 
-"tr" is the channel testbench on the extracted core at 5 pF, "model" the model
-in Icarus Verilog. The ENC column gives the noise testbench (.noise of the
-whole channel, extracted core) and the model's formula, whose noise comes from
-the block runs' .noise.
+"tr" is the channel testbench on every block extracted at 5 pF, "model" the
+model in Icarus Verilog. The ENC column gives the noise testbench (.noise of
+the whole channel, every block extracted) and the model's formula, whose noise
+comes from the block runs' .noise.
 
 Discriminator
 -------------
@@ -150,34 +148,38 @@ want in 2 mV steps. The hits testbench does exactly this and sets 10 codes
 (20 mV) above the baseline.
 
 =================================================  ==================  ===================  ==========
-Figure (CI on 3f27e06)                             Limit               Worst                Source
+Figure (CI on ceb40e3)                             Limit               Worst                Source
 =================================================  ==================  ===================  ==========
-DNL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.394 (sample 3)     schematic
-INL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.326 (sample 11)    schematic
-Monotonic, 20 samples at tt                        every sample        every sample         schematic
-Untrimmed trip point at code 40, 3 sigma           15 mV max           -14.3 mV             schematic
-20 mV threshold over -20 to 70 C                   1.5 mV max          0.37 mV (ff_hot)     schematic
-Hysteresis at codes 50, 128 and 250                2 to 6 mV           2.39 to 3.32 mV      schematic
-Delay on the channel, full scale, 20 mV            10 ns max           9.84 ns (ss_cold)    extracted
-Time walk, twice the threshold to full scale       information         24.8 to 32.3 ns      extracted
-Dead time after four times full scale              information         0.27 to 0.66 us      extracted
+DNL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.340 (sample 9)     extracted
+INL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.296 (sample 17)    extracted
+Monotonic, 20 samples at tt                        every sample        every sample         extracted
+Untrimmed trip point at code 40, 3 sigma           15 mV max           -13.0 mV             extracted
+20 mV threshold over -20 to 70 C                   1.5 mV max          0.40 mV (ff_hot)     extracted
+Hysteresis at codes 50, 128 and 250                2 to 6 mV           2.71 to 3.72 mV      extracted
+Delay on its own, full-scale shaped pulse          10 ns max           13.0 ns (ss_cold)    extracted
+Delay on the channel, full scale, 20 mV            10 ns max           14.0 ns (ss_cold)    extracted
+Time walk, twice the threshold to full scale       information         28.5 to 37.3 ns      extracted
+Dead time after four times full scale              information         0.26 to 0.65 us      extracted
 Hits per pulse, 1.5 times threshold to 4 x full    exactly one         one at every corner  extracted
 Hits at half the threshold                         none                none                 extracted
-Kick-back on outp or outn                          1 mV max            0.173 mV (ss_hot)    extracted
-Load on outp and outn (.ac input admittance)       100 fF max          54.1 fF (ff_hot)     schematic
-Power with the bandgap, tt                         0.12 mW max         0.117 mW             schematic
+Kick-back on outp or outn                          1 mV max            0.162 mV (tt)        extracted
+Load on outp and outn (.ac input admittance)       100 fF max          70.4 fF (ff_hot)     extracted
+Power with the bandgap, tt                         0.12 mW max         0.117 mW             extracted
 Phase margin, DAC reference amplifier              45 deg min          92.6 deg (ff_hot)    schematic
 Bandgap voltage                                    1.15 to 1.27 V      1.229 to 1.232 V     schematic
+Bandgap voltage of the drawn reference             1.15 to 1.27 V      1.233 to 1.236 V     extracted
 Bandgap drift over -20 to 70 C                     0.5% max            0.143% (ff_cold)     schematic
 Bandgap start time after a 10 us or 1 ms ramp      100 us max          8.9 us (ss_cold)     schematic
 =================================================  ==================  ===================  ==========
 
-"extracted" rows are the whole channel with its extracted core (the
-discriminator from its netlist), "schematic" rows the discriminator and
-bandgap's own testbenches. Two of the 20 mismatch samples of the channel
-testbench reach their first operating point only through ngspice's transient
-fallback, which the discriminator's hysteresis loop makes harder to solve.
-Their transient figures met every row.
+"extracted" rows are the drawn discriminator's own testbenches and the whole
+channel, every block extracted. The two delays miss their limit with the
+discriminator drawn (9.24 and 9.84 ns at ss_cold from its netlist, CI on
+3f27e06), because the wiring of its second stage and output slows the
+output stage's 2 uA sink. They stand in ``signoff/pending`` until the output
+stage is redrawn. "schematic" rows come from loops opened in the netlist
+(disc_open, bandgap_open), which the drawn blocks cannot open. The drawn
+reference's own configuration holds its extracted bandgap voltage.
 
 The model's noise hit-rate record (doc/records/hits.txt, ``make records`` at
 tt, 10 pF, 24 ms of noise) counts hit's rising edges at 3 to 6 times the
@@ -208,10 +210,10 @@ The supply testbench puts 1 mV rms of white noise from 10 kHz to 100 MHz on
 vdd and gives the output noise it causes as an input charge at 10 pF. The
 range inverters run from a filtered local rail, and the filtered bias gates of
 PMOS devices are held to vdd and those of NMOS devices to vss, so the figure
-stays at 35 e or less at every corner.
+stays at 64 e or less at every corner (extracted, CI on ceb40e3).
 
 After the supply reaches 1.7 V, the gain is within 1% of its settled value
-after the ready time (300 us at worst, for a 10 us or a 1 ms supply ramp, read
+after the ready time (400 us at worst, for a 10 us or a 1 ms supply ramp, read
 on the power-up testbench's grid of pulse times). A start aid in the core and
 in shaper1 shorts the bias filters until a timer that starts with the bias
 trips. While the aid is active the gain reads up to 1.7% high. Nothing
@@ -232,8 +234,8 @@ shaper1 and shaper2, so each channel is trimmed once, at 27 C and 1.8 V:
 Each code step moves the time constants of both shapers by 8% of their code-3
 value. The chain's peaking time moves less than that (see the plot below), so
 the rule can leave the channel one code from the best one. The testbenches use
-exactly this rule. It picks code 3 at tt, code 0 at the slow corners and code 6 at
-the fast ones.
+exactly this rule. It picks code 2 at tt, code 0 at the slow corners and code 6 at
+the fast ones (every block extracted, CI on ceb40e3).
 
 .. figure:: plot_trim.png
 
@@ -314,30 +316,32 @@ DISC_DELAY_NS   parameter file  delay from the crossing to hit, both edges, in n
 Known limits
 ------------
 
-- The ENC on the high range misses the stretch limit of 500 e: 1030 e at
-  ss_hot (extracted, CI). On the high range 165 fC reaches shaper1's output at
+- The ENC on the high range misses the stretch limit of 500 e: 1029 e at
+  ss_hot (extracted, CI on ceb40e3). On the high range 165 fC reaches shaper1's output at
   the same 0.57 V as 40 fC on the low range, so every later stage counts 4.1
   times more in electrons. Shaper2's input resistors and shaper1's feedback
   resistor lead there. The low range meets it, 460 e at ss_hot.
-- The gain ratio has the least margin of the binding rows, 3.917 at ss_cold
-  against 3.88 (extracted, CI). The low range rises more slowly, so its gain
-  reads 1.7 to 2.3% lower at 10 pF than at 5 pF.
-- Power is specified at tt (5.97 mW, and 6.10 mW in the worst of 20 mismatch
-  samples). The fast corners draw up to 7.75 mW, and the crossing of slow
+- The gain ratio reads 3.930 at ss_cold against 3.88 (extracted, CI on
+  ceb40e3). The low range rises more slowly, so its gain reads 1.6 to 2.3%
+  lower at 10 pF than at 5 pF.
+- Power is specified at tt (6.08 mW, and 6.17 mW in the worst of 20 mismatch
+  samples, extracted, CI on ceb40e3). The fast corners draw up to 7.91 mW, and
+  in the crossings run with the core alone extracted the crossing of slow
   transistors with low resistors and capacitors at 70 C and 1.9 V draws
   8.89 mW (``doc/crossings.md``).
-- The low-range peaking time at ss_hot is 78.2 ns at 5 pF and 80.7 ns at 10 pF,
-  with the trim at code 0, the end of its range.
+- The low-range peaking time has the least margin of the binding rows: 80.0 ns
+  at 5 pF and 82.5 ns at 10 pF at ss_hot (extracted, CI on ceb40e3), with the
+  trim at code 0, the end of its range.
 - The trim rule assumes that the peaking time scales with the code. Over codes 0
   to 7 it scales by 0.84 to 1.25 of its code-3 value on the high range, where the rule
   expects 0.76 to 1.32 (the trim sweep plotted above, extracted core),
   so a channel near the boundary of two codes can be trimmed one code off.
 - A range change puts a pulse on the output. In the channel testbench
-  (extracted core, CI) a change to the low range 2.5 us after a full-scale
-  pulse gives -93 mV at tt and up to -191 mV at ff_cold (23% of full scale),
-  and a change to the high range 2.5 us after one gives 5 mV at tt and up to
-  113 mV at ff_cold. The output is back within 0.06% of full scale 2 us after
-  the change, so discard the events of the first 2 us.
+  (every block extracted, CI on ceb40e3) a change to the low range 2.5 us
+  after a full-scale pulse gives -167 mV at tt and up to -245 mV at ff_cold
+  (30% of full scale), and a change to the high range 2.5 us after one gives
+  65 mV at tt and up to 171 mV at ff_cold. The output is back within 0.03% of
+  full scale 2 us after the change, so discard the events of the first 2 us.
 - In the model run at tt (``make plots`` on 2a6bb2a, extracted core) the model
   gives -118 mV for the change to the low range, where the transistors give
   -120 mV, and -16 mV for the change to the high range, where they give 4 mV.
@@ -345,7 +349,7 @@ Known limits
   from a change at rest and one 2.5 us after a pulse, and does not follow
   slower bias disturbances from an earlier change.
 - The model's Cdet sets its noise only. Its gain and peaking time are those at
-  5 pF, where the transistors read 1.7 to 2.3% higher on the low range than at 10 pF.
+  5 pF, where the transistors read 1.6 to 2.3% higher on the low range than at 10 pF.
 
 Plots
 -----
@@ -385,11 +389,9 @@ Plots
 
    The discriminator, 545 by 400 um.
 
-The figures above come from the CI run on commit 3f27e06, with the core alone
-drawn and the other blocks from their netlists. Every block is now drawn, and
-the channel is simulated with every block extracted. With all five blocks
-extracted, the low-range peaking time reads 80.87 ns at ss_hot and the drawn
-discriminator is slower than 10 ns, as the README and the design notes give.
+The tables above come from the CI run on commit ceb40e3, with every block
+drawn and extracted. The plots are older: they come from runs with the core
+alone extracted, and each names its run in its footer.
 
 Each plot carries the run that made it in its footer. ``make plots`` runs the
 model and noise testbenches and the trim sweep at tt and draws the plots with

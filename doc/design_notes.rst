@@ -722,7 +722,8 @@ Low-range peaking time at ss_hot
   before) and 65.99 and 68.35 ns at ff_cold (code 6). The high-range gain fell
   from 5.47 to 5.35 mV/fC at tt, and the worst whole-channel error is 14.35% at
   ss_hot. Shaper1's trimmed pole reads 39.31 ns at ff_cold and 42.46 ns at
-  ss_hot on the block alone.
+  ss_hot on the block alone. The CI run on commit ceb40e3 gave the same
+  figures.
 
 CI time with every block drawn
   Each channel testbench run took 7 to 11 minutes in that CI run, eight at a
@@ -734,6 +735,21 @@ CI time with every block drawn
   these notes were written. The channel's 20 mismatch samples and the planted
   faults that rerun the channel and the model at every corner are the first
   candidates to move to shorter testbenches or to make targets.
+  The cause was the finger-by-finger extraction (next entry). With the fingers
+  merged, the CI run on commit ceb40e3 took 39 min 25 s on 2 cores: 33 min 17 s
+  for the channel's configuration, of which 13 min 27 s for its rows and
+  19 min 50 s for its five planted faults, which rerun the channel and the
+  model at every corner, and 3 min 13 s for the five blocks' own
+  configurations. The rest went to the unit tests, the drawing and the
+  extraction.
+
+Supply rejection with every block drawn
+  With every block extracted (CI on ceb40e3) the supply testbench gives 36 e on
+  the low range and 64 e on the high range at worst (ff_hot), against 35 and
+  34 e with the core alone extracted (CI on 3f27e06). Both hold the 150 e
+  limit. The high range doubled, which points at a path after the core, where
+  165 fC of full scale makes every stage's supply noise count 4.1 times more
+  in electrons than on the low range. The path was not traced.
 
 Extracted transistors simulated finger by finger
   Magic extracts every finger of a transistor as a device of its own, so the
@@ -1022,6 +1038,17 @@ Discriminator run of the model without a bandgap
   whole reference, as the channel does, with a resistor on ibc, so the model's
   trip point, LSB, hysteresis and delay come from the drawn bandgap and the drawn
   discriminator.
+
+Core tail at the end of its fitted range
+  With every block extracted, the model testbench's core run at tt gives a
+  pole-zero tail so small that the exponential fit over 0.3 to 1.5 us after
+  each pulse ends at the top of its time-constant grid (30 us) on the high
+  range and at 1.53 us on the low range, with residues of -1.7% and -2.3% of
+  the main charge. With the core alone extracted the fit gave 1.01 us and 170
+  ns, with +0.9% and +0.3%. The model's peaks still agree with the transistors
+  (1.42% and 1.63% at tt), and the channel's own tail rows read 0.33% at
+  worst (CI on ceb40e3), so the fit was left as it is. A longer tail window
+  would be needed before the model's tail can be read as a figure.
 
 Shaper1's loop lag left out
   The first model had shaper2's fitted real pole as its only lag. At tt with the

@@ -15,87 +15,87 @@ pavcsa is one channel of a charge-sensitive front end on SKY130 at 1.8 V. A fold
 
 ## Results
 
-The table below comes from the CI run on commit 3f27e06, when only the core was drawn, and from `make schematic` on commit 2a6bb2a. Every block is drawn since then, and the channel's configuration now simulates every block from its extraction. A CI run on commit 118d9fb with every block extracted was still running when this was written, and its figures are not in the table yet. The design notes give the channel's figures with the blocks drawn, from local runs. A schematic run of every testbench at the five corners without mismatch samples (`signoff sim` with `--schematic --samples 0`, commit 1a6b9ef) misses three rows on the schematic alone, because shaper2's MIM parts were made 4.5% smaller for its drawn wiring: the low-range peaking time at ss_hot (81.09 ns against 80.5 ns), the whole-channel row there (15.8% against 15%) and the hit delay at ss_cold (10.03 ns against 10 ns). The judged run is the extracted one.
+The table below comes from the CI run on commit ceb40e3, with every block drawn and simulated from its extraction, and from schematic runs of the earlier design. A schematic run of every testbench at the five corners without mismatch samples (`signoff sim` with `--schematic --samples 0`, commit 1a6b9ef) misses three rows on the schematic alone, because shaper2's MIM parts were made 4.5% smaller for its drawn wiring: the low-range peaking time at ss_hot (81.09 ns against 80.5 ns), the whole-channel row there (15.8% against 15%) and the hit delay at ss_cold (10.03 ns against 10 ns). The judged run is the extracted one.
 
-- Extracted core: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit 3f27e06. The core (CSA, feedback network, replica, pole-zero network) is simulated from Magic's extraction of `layout/core.tcl` with capacitance only, and shaper1, shaper2, the reference with its bandgap and the discriminator from their SPICE netlists. The whole CI run took 39 min 35 s on 8 cores, of which the five planted faults took 20 min 3 s, while the model's records ran beside it.
-- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist, before the bandgap, the discriminator and the 60 pF capacitor on ibcf (xcn1, 25 pF then) were added. It has no column for the rows added since.
-- Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (core extracted), at the trim code that the channel's own trim run picked there.
+- Extracted: `signoff run signoff/pavcsa.toml` in `.ci/run` on a clean clone of commit ceb40e3. Each block (core, shaper1, shaper2, the reference with its bandgap, the discriminator) is simulated from Magic's extraction of its layout with capacitance only, with the parallel fingers of each transistor merged by `make pex`. The whole CI run took 39 min 25 s on 2 cores, of which the channel's configuration took 33 min 17 s (13 min 27 s for its rows and 19 min 50 s for its five planted faults).
+- Schematic: `make schematic` on commit 2a6bb2a, every block from its SPICE netlist, before the bandgap, the discriminator and the 60 pF capacitor on ibcf (xcn1, 25 pF then) were added. For the hits, discriminator and bandgap rows the column gives the CI run on commit 3f27e06 instead, whose discriminator and bandgap came from their netlists. The bandgap rows and the DAC amplifier's phase margin are taken in every run on loops opened in the netlist (bandgap_open, disc_open), so their figures are schematic figures from the CI run on commit ceb40e3; the drawn bandgap's own row, in the Layout section, holds its extracted voltage.
+- Model: the SystemVerilog model in Icarus Verilog, on parameters from block runs at each corner in the same CI run (every block extracted), at the trim code that the channel's own trim run picked there.
 
-The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's. The discriminator and bandgap rows come from their SPICE netlists in the same run, the hits rows from the whole channel with its extracted core.
+The margin is the extracted figure's distance to the limit, and for the model's own rows the model figure's. Two rows stand in `signoff/pending`: the discriminator's delay and the channel's hit delay, which the drawn discriminator misses (see Layout).
 
-| Row | Limit | Schematic | Extracted core | Model | Margin | Status |
+| Row | Limit | Schematic | Extracted | Model | Margin | Status |
 |---|---|---|---|---|---|---|
-| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.78% (tt) |  | 7.22% | met |
-| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 12.4% (ss_hot) |  | 2.6% | met |
-| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.33 mV/fC (ff_cold) | 5.27 mV/fC (ff_cold) | 0.417 mV/fC | met |
-| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.4 mV/fC (ff_cold) | 21.1 mV/fC (ff_cold) | 1.62 mV/fC | met |
-| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.09 (ff_cold) | 3.92 (ss_cold) |  | 0.0369 | met |
-| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.09 (tt sample 20) | 3.92 (tt sample 7) |  | 0.0402 | met |
-| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 75.3 ns (ss_hot) |  | 5.2 ns | met |
-| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 78.7 ns (ss_hot) |  | 1.82 ns | met |
-| Undershoot, high range | ≤ 1% | 0% (tt) | 0% (tt) |  | 1% | met |
-| Undershoot, low range | ≤ 1% | 0% (tt) | 0.105% (ff_cold) |  | 0.895% | met |
-| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0.0215% (tt sample 7) |  | 0.979% | met |
-| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.237% (tt sample 20) |  | 0.763% | met |
-| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.149% (tt) |  | 0.851% | met |
-| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.105% (ff_cold) |  | 0.895% | met |
-| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.227% (tt sample 6) |  | 0.773% | met |
-| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.244% (tt sample 6) |  | 0.756% | met |
-| Differential offset | ≥ -60 and ≤ 60 mV | 0.0504 mV (ss_cold) | 0.0538 mV (ss_cold) |  | 59.9 mV | met |
-| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | 26.6 mV (tt, 3 sigma of 20 samples) |  | 33.4 mV | met |
-| Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 6.09 mW (tt) |  | 0.413 mW | met |
-| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.25 mW (tt sample 18) |  | 0.252 mW | met |
-| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 459 e (ss_hot) |  | 341 e | met |
-| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 459 e (ss_hot) |  | 40.8 e | met, stretch |
-| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1028 e (ss_hot) |  | -528 e | missed, stretch |
-| Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 34.9 e (ff_cold) |  | 115 e | met |
-| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 33.5 e (ss_cold) |  | 116 e | met |
-| Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 65.8 deg (ss_hot) | 63.4 deg (ss_hot) |  | 8.35 deg | met |
-| Phase margin, replica | ≥ 55 deg | 75.3 deg (ff_hot) | 73.8 deg (ff_hot) |  | 18.8 deg | met |
-| Phase margin, shaper1 (both instances) | ≥ 55 deg | 87.7 deg (ff_cold) | 88.9 deg (ff_cold) |  | 33.9 deg | met |
-| Phase margin, shaper2 (differential) | ≥ 55 deg | 88.5 deg (ss_cold) | 88.3 deg (ss_cold) |  | 33.3 deg | met |
-| Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 68.4 deg (ff_cold) |  | 13.4 deg | met |
-| Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ff_cold) | 100.0% (ff_cold) |  | 5% | met |
-| Ready time after power-up | ≤ 1000 us | 300 us (ss_cold) | 300 us (ss_cold) |  | 700 us | met |
-| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.84% (ss_cold) | 1.16% | met |
-| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.22% (ss_cold) | 0.782% | met |
+| Whole channel at typical, worst error | ≤ 15% | 6.06% (tt) | 7.764% (tt) |  | 7.236% | met |
+| Whole channel at every corner | ≤ 15% | 10.3% (ss_hot) | 14.35% (ss_hot) |  | 0.653% | met |
+| Gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC | 5.17 mV/fC (ff_cold) | 5.4 mV/fC (ff_cold) |  | 0.3496 mV/fC | met |
+| Gain, low range | ≥ 17 and ≤ 23 mV/fC | 21.1 mV/fC (ff_cold) | 21.81 mV/fC (ff_cold) |  | 1.186 mV/fC | met |
+| Gain ratio | ≥ 3.88 and ≤ 4.12 | 4.09 (ff_cold) | 3.93 (ss_cold) |  | 0.0502 | met |
+| Gain ratio under mismatch | ≥ 3.88 and ≤ 4.12 | 4.09 (tt sample 20) | 3.961 (tt sample 8) |  | 0.0805 | met |
+| Peaking time, high range | ≥ 59.5 and ≤ 80.5 ns | 64.9 ns (ff_cold) | 76.62 ns (ss_hot) |  | 3.88 ns | met |
+| Peaking time, low range | ≥ 59.5 and ≤ 80.5 ns | 77.2 ns (ss_hot) | 80.04 ns (ss_hot) |  | 0.457 ns | met |
+| Undershoot, high range | ≤ 1% | 0% (tt) | 0.0774% (ff_cold) |  | 0.9226% | met |
+| Undershoot, low range | ≤ 1% | 0% (tt) | 0.3039% (ff_cold) |  | 0.6962% | met |
+| Undershoot under mismatch, high range | ≤ 1% | 0% (tt sample 1) | 0.1284% (tt sample 8) |  | 0.8716% | met |
+| Undershoot under mismatch, low range | ≤ 1% | 0% (tt sample 1) | 0.3246% (tt sample 1) |  | 0.6754% | met |
+| Tail 250 ns after the peak, high range | ≤ 1% | 0.409% (ff_hot) | 0.0774% (ff_cold) |  | 0.9226% | met |
+| Tail 250 ns after the peak, low range | ≤ 1% | 0.312% (ff_hot) | 0.3039% (ff_cold) |  | 0.6962% | met |
+| Tail under mismatch, high range | ≤ 1% | 0.448% (tt sample 3) | 0.1284% (tt sample 8) |  | 0.8716% | met |
+| Tail under mismatch, low range | ≤ 1% | 0.36% (tt sample 10) | 0.3246% (tt sample 1) |  | 0.6754% | met |
+| Differential offset | ≥ -60 and ≤ 60 mV | 0.0504 mV (ss_cold) | 0.05201 mV (ss_cold) |  | 59.95 mV | met |
+| Differential offset, 3 sigma of 20 samples | ≥ -60 and ≤ 60 mV | -22.0 mV (tt, 3 sigma of 20 samples) | -29.44 mV (tt, 3 sigma of 20 samples) |  | 30.56 mV | met |
+| Power at typical | ≤ 6.5 mW | 5.97 mW (tt) | 6.085 mW (tt) |  | 0.4152 mW | met |
+| Power at typical, every mismatch sample | ≤ 6.5 mW | 6.17 mW (tt sample 10) | 6.165 mW (tt sample 1) |  | 0.3346 mW | met |
+| ENC at 10 pF, low range | ≤ 800 e | 453 e (ss_hot) | 460.3 e (ss_hot) |  | 339.7 e | met |
+| ENC at 10 pF, low range (stretch) | ≤ 500 e | 453 e (ss_hot) | 460.3 e (ss_hot) |  | 39.7 e | met, stretch |
+| ENC at 10 pF, high range (stretch) | ≤ 500 e | 1040 e (ss_hot) | 1029 e (ss_hot) |  | -529.3 e | missed, stretch |
+| Supply noise as input charge, low range | ≤ 150 e | 120 e (ff_hot) | 36.47 e (ff_hot) |  | 113.5 e | met |
+| Supply noise as input charge, high range | ≤ 150 e | 123 e (ff_hot) | 63.9 e (ff_hot) |  | 86.1 e | met |
+| Phase margin, CSA (both ranges, 5 and 10 pF) | ≥ 55 deg | 65.8 deg (ss_hot) | 62.46 deg (ss_hot) |  | 7.457 deg | met |
+| Phase margin, replica | ≥ 55 deg | 75.3 deg (ff_hot) | 72.15 deg (ff_hot) |  | 17.15 deg | met |
+| Phase margin, shaper1 (both instances) | ≥ 55 deg | 87.7 deg (ff_cold) | 84.88 deg (ff_cold) |  | 29.88 deg | met |
+| Phase margin, shaper2 (differential) | ≥ 55 deg | 88.5 deg (ss_cold) | 87.95 deg (ss_cold) |  | 32.95 deg | met |
+| Phase margin, CMFB | ≥ 55 deg | 68.7 deg (ff_cold) | 66.19 deg (ff_cold) |  | 11.19 deg | met |
+| Reference start-up | ≥ 95 and ≤ 105% | 100.0% (ff_cold) | 100% (ss_cold) |  | 5% | met |
+| Ready time after power-up | ≤ 1000 us | 300 us (ss_cold) | 400 us (ss_hot) |  | 600 us | met |
+| Model peak against the extracted channel, high range | ≤ 3% |  |  | 1.821% (ss_cold) | 1.179% | met |
+| Model peak against the extracted channel, low range | ≤ 3% |  |  | 2.145% (ss_cold) | 0.855% | met |
 | Model testbench failures | ≤ 0 |  |  | 0 (tt) | 0 | met |
-| Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC |  |  | 5.27 mV/fC (ff_cold) | 0.484 mV/fC | met |
-| Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.1 mV/fC (ff_cold) | 1.91 mV/fC | met |
-| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.12% (tt) |  | 0.88% | met, stretch |
-| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.305% (ff_hot) |  | 0.695% | met, stretch |
-| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.0171% (ff_cold) |  | 0.983% | met |
-| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.0618% (ss_hot) |  | 0.938% | met |
-| Hits per pulse, 1.5 times the threshold to 4 times full scale, fewest | ≥ 1 |  | 1 (tt) |  | 0 | met |
-| Hits per pulse, 1.5 times the threshold to 4 times full scale, most | ≤ 1 |  | 1 (tt) |  | 0 | met |
-| Hits of pulses at half the threshold | ≤ 0 |  | 0 (tt) |  | 0 | met |
-| Delay from the threshold crossing to hit, full scale, 20 mV | ≤ 10 ns |  | 9.84 ns (ss_cold) |  | 0.164 ns | met |
-| Kick-back on outp or outn when hit switches | ≤ 1 mV |  | 0.173 mV (ss_hot) |  | 0.827 mV | met |
-| Discriminator DNL, 20 samples | ≤ 0.5 LSB |  | 0.394 LSB (tt sample 3) |  | 0.106 LSB | met |
-| Discriminator INL, 20 samples | ≤ 0.5 LSB |  | 0.326 LSB (tt sample 11) |  | 0.174 LSB | met |
-| Discriminator monotonic, 20 samples | ≥ 1 |  | 1 (tt sample 1) |  | 0 | met |
-| Untrimmed trip point at code 40, 3 sigma of 20 samples | ≥ -15 and ≤ 15 mV |  | -14.3 mV (tt, 3 sigma of 20 samples) |  | 0.742 mV | met |
-| 20 mV threshold over -20 to 70 C after a 27 C calibration | ≤ 1.5 mV |  | 0.373 mV (ff_hot) |  | 1.13 mV | met |
-| Hysteresis, narrowest of codes 50, 128, 250 | ≥ 2 mV |  | 2.39 mV (ss_hot) |  | 0.393 mV | met |
-| Hysteresis, widest of codes 50, 128, 250 | ≤ 6 mV |  | 3.32 mV (ff_cold) |  | 2.68 mV | met |
-| Discriminator delay on its own, full-scale shaped pulse | ≤ 10 ns |  | 9.24 ns (ss_cold) |  | 0.764 ns | met |
-| Discriminator load on outp | ≤ 100 fF |  | 54.1 fF (ff_hot) |  | 45.9 fF | met |
-| Discriminator load on outn | ≤ 100 fF |  | 54.0 fF (ss_cold) |  | 46.0 fF | met |
-| Discriminator power with the bandgap, at typical | ≤ 0.12 mW |  | 0.117 mW (tt) |  | 0.00279 mW | met |
-| Phase margin, DAC reference amplifier | ≥ 45 deg |  | 92.6 deg (ff_hot) |  | 47.6 deg | met |
-| Bandgap voltage | ≥ 1.15 and ≤ 1.27 V |  | 1.23 V (tt) |  | 0.0381 V | met |
-| Bandgap drift over -20 to 70 C | ≤ 0.5% |  | 0.143% (ff_cold) |  | 0.357% | met |
-| Bandgap after a 1 ms supply ramp | ≥ 99 and ≤ 101% |  | 100.0% (tt) |  | 1% | met |
-| Bandgap after a 10 us supply ramp | ≥ 99 and ≤ 101% |  | 100.0% (tt) |  | 1% | met |
-| Bandgap start time after the supply reaches 1.7 V | ≤ 100 us |  | 8.93 us (ss_cold) |  | 91.1 us | met |
-| Bandgap supply current at typical | ≤ 8 uA |  | 6.78 uA (tt) |  | 1.22 uA | met |
-| Phase margin, bandgap amplifier | ≥ 45 deg |  | 65.9 deg (ss_hot) |  | 20.9 deg | met |
+| Model gain, high range | ≥ 4.25 and ≤ 5.75 mV/fC |  |  | 5.331 mV/fC (ff_cold) | 0.4193 mV/fC | met |
+| Model gain, low range | ≥ 17 and ≤ 23 mV/fC |  |  | 21.54 mV/fC (ff_cold) | 1.46 mV/fC | met |
+| INL, 10 to 165 fC, high range, at tt (stretch) | ≤ 1% | 0.0496% (tt) | 0.1033% (tt) |  | 0.8967% | met, stretch |
+| INL, 10 to 165 fC, high range, every corner (printed) | ≤ 1% | 0.181% (ff_hot) | 0.3098% (ff_hot) |  | 0.6902% | met, stretch |
+| Range change to low settles in 2 us | ≤ 1% | 0.0207% (tt) | 0.01136% (ff_cold) |  | 0.9886% | met |
+| Range change to high settles in 2 us | ≤ 1% | 0.0351% (ss_hot) | 0.03042% (ss_hot) |  | 0.9696% | met |
+| Hits per pulse, 1.5 times the threshold to 4 times full scale, fewest | ≥ 1 | 1 (tt) | 1 hits (tt) |  | 0 hits | met |
+| Hits per pulse, 1.5 times the threshold to 4 times full scale, most | ≤ 1 | 1 (tt) | 1 hits (tt) |  | 0 hits | met |
+| Hits of pulses at half the threshold | ≤ 0 | 0 (tt) | 0 hits (tt) |  | 0 hits | met |
+| Delay from the threshold crossing to hit, full scale, 20 mV | ≤ 10 ns | 9.84 ns (ss_cold) | 13.99 ns (ss_cold) |  | -3.99 ns | pending |
+| Kick-back on outp or outn when hit switches | ≤ 1 mV | 0.173 mV (ss_hot) | 0.1617 mV (tt) |  | 0.8383 mV | met |
+| Discriminator DNL, 20 samples | ≤ 0.5 LSB | 0.394 LSB (tt sample 3) | 0.3404 LSB (tt sample 9) |  | 0.1596 LSB | met |
+| Discriminator INL, 20 samples | ≤ 0.5 LSB | 0.326 LSB (tt sample 11) | 0.2959 LSB (tt sample 17) |  | 0.2041 LSB | met |
+| Discriminator monotonic, 20 samples | ≥ 1 | 1 (tt sample 1) | 1 (tt sample 1) |  | 0 | met |
+| Untrimmed trip point at code 40, 3 sigma of 20 samples | ≥ -15 and ≤ 15 mV | -14.3 mV (tt, 3 sigma of 20 samples) | -13.03 mV (tt, 3 sigma of 20 samples) |  | 1.967 mV | met |
+| 20 mV threshold over -20 to 70 C after a 27 C calibration | ≤ 1.5 mV | 0.373 mV (ff_hot) | 0.3997 mV (ff_hot) |  | 1.1 mV | met |
+| Hysteresis, narrowest of codes 50, 128, 250 | ≥ 2 mV | 2.39 mV (ss_hot) | 2.71 mV (ss_hot) |  | 0.71 mV | met |
+| Hysteresis, widest of codes 50, 128, 250 | ≤ 6 mV | 3.32 mV (ff_cold) | 3.723 mV (ss_hot) |  | 2.277 mV | met |
+| Discriminator delay on its own, full-scale shaped pulse | ≤ 10 ns | 9.24 ns (ss_cold) | 13.01 ns (ss_cold) |  | -3.009 ns | pending |
+| Discriminator load on outp | ≤ 100 fF | 54.1 fF (ff_hot) | 70.43 fF (ff_hot) |  | 29.57 fF | met |
+| Discriminator load on outn | ≤ 100 fF | 54.0 fF (ss_cold) | 69.74 fF (ss_cold) |  | 30.26 fF | met |
+| Discriminator power with the bandgap, at typical | ≤ 0.12 mW | 0.117 mW (tt) | 0.1172 mW (tt) |  | 0.00281 mW | met |
+| Phase margin, DAC reference amplifier | ≥ 45 deg | 92.62 deg (ff_hot) | from the netlist |  | 47.62 deg | met |
+| Bandgap voltage | ≥ 1.15 and ≤ 1.27 V | 1.232 V (tt) | from the netlist |  | 0.0381 V | met |
+| Bandgap drift over -20 to 70 C | ≤ 0.5% | 0.1431% (ff_cold) | from the netlist |  | 0.3569% | met |
+| Bandgap after a 1 ms supply ramp | ≥ 99 and ≤ 101% | 100% (tt) | from the netlist |  | 1% | met |
+| Bandgap after a 10 us supply ramp | ≥ 99 and ≤ 101% | 100% (tt) | from the netlist |  | 1% | met |
+| Bandgap start time after the supply reaches 1.7 V | ≤ 100 us | 8.925 us (ss_cold) | from the netlist |  | 91.08 us | met |
+| Bandgap supply current at typical | ≤ 8 uA | 6.775 uA (tt) | from the netlist |  | 1.225 uA | met |
+| Phase margin, bandgap amplifier | ≥ 45 deg | 65.89 deg (ss_hot) | from the netlist |  | 20.89 deg | met |
 
-Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain is at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 3 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin of the specification's rows (78.7 ns against 80.5 ns), because the trim has reached code 0 there. The power rows now include the bandgap and the discriminator and hold at typical alone, where every one of the 20 mismatch samples draws 6.25 mW or less. The fast corners draw up to 7.89 mW.
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain is at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 2 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin of the specification's rows (80.04 ns against 80.5 ns), because the trim has reached code 0 there and the peaking time rises from 27 to 70 C. The power rows include the bandgap and the discriminator and hold at typical alone, where every one of the 20 mismatch samples draws 6.17 mW or less. The fast corners draw up to 7.91 mW.
 
 The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
 
-The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. The delay row has the least margin of the new rows (9.84 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 24.8 to 32.3 ns and the dead time after four times full scale, the width of its one hit, 0.27 to 0.66 us. The discriminator's own table, with its calibration, is in the datasheet.
+The hits testbench calibrates each range at rest, as a production threshold scan would: it finds the highest code whose threshold lies below the baseline and sets the threshold 10 codes (20 mV) above it. It then sends pulses at twice, 1.5 times and half the threshold, at full scale and at four times full scale, with charges taken from the nominal gains. With the discriminator drawn, the delay misses its 10 ns limit (13.99 ns at ss_cold on the low range, whose pulse rises more slowly). The time walk from twice the threshold to full scale is 28.5 to 37.3 ns and the dead time after four times full scale, the width of its one hit, 0.26 to 0.65 us. The discriminator's own table, with its calibration, is in the datasheet.
 
 ## Layout
 
@@ -103,13 +103,13 @@ Every block is drawn by its own Magic script from the PDK's device generators, a
 
 | Block | Script | Size (um) | Matching | Own row | Limit | Extracted, five corners |
 |---|---|---|---|---|---|---|
-| core | `layout/core.tcl` | 517.5 x 478.8 | input and replica devices in one common-centroid diffusion, Cf, Cpz and Cq units in a common-centroid MIM array with dummies, triode units on a plan symmetric about its centre, the input on its own shielded line | csa_gain_high, CSA charge gain on the high range | 95 to 105% of 1/Cf | 96.97 to 97.77% (CI on commit 118d9fb) |
-| shaper1 | `layout/shaper1.tcl` | 263.3 x 115 | R1 as matched poly units with dummies, C1 banks as MIM units, one layout for both instances | shaper1_tau_trimmed, real pole at the code nearest 40.8 ns | 38.4 to 43.2 ns | 39.51 to 42.61 ns (local run on commit 118d9fb) |
-| shaper2 | `layout/shaper2.tcl` | 280 x 305 | halves mirrored about the vertical axis, input pair, fold sources and sinks in common-centroid rows | shaper2_zeta, damping of the pole pair at the trimmed code | 0.72 to 0.87 | 0.728 to 0.792 (local run on commit 308c890, before the merge) |
-| reference | `layout/reference.tcl` | 478.5 x 132 | beta pair in common centroid, PMOS mirror in one interdigitated array with dummies, resistors with dummies, the bandgap's pnp devices in a 3 x 3 common-centroid array | reference_vbg, bandgap voltage of the reference alone | 1.15 to 1.27 V | 1.2328 to 1.2356 V (local run on the branch that drew it, before the merge) |
-| disc | `layout/disc.tcl` | 545 x 400 | input and threshold pairs in one common-centroid row, tails in common centroid, DAC units in one array | disc_trip50, rising trip point at code 50 | 18 to 22 mV | 18.90 to 19.74 mV (CI on commit 118d9fb) |
+| core | `layout/core.tcl` | 517.5 x 478.8 | input and replica devices in one common-centroid diffusion, Cf, Cpz and Cq units in a common-centroid MIM array with dummies, triode units on a plan symmetric about its centre, the input on its own shielded line | csa_gain_high, CSA charge gain on the high range | 95 to 105% of 1/Cf | 96.97 to 97.77% (CI on commit ceb40e3) |
+| shaper1 | `layout/shaper1.tcl` | 263.3 x 115 | R1's base as five matched poly units between dummies, drawn as such in the netlist too, C1 banks as MIM units, one layout for both instances | shaper1_tau_trimmed, real pole at the code nearest 40.8 ns | 38.4 to 43.2 ns | 39.31 to 42.46 ns (CI on commit ceb40e3) |
+| shaper2 | `layout/shaper2.tcl` | 280 x 305 | halves mirrored about the vertical axis, input pair, fold sources and sinks in common-centroid rows | shaper2_zeta, damping of the pole pair at the trimmed code | 0.72 to 0.87 | 0.728 to 0.792 (CI on commit ceb40e3) |
+| reference | `layout/reference.tcl` | 478.5 x 132 | beta pair in common centroid, PMOS mirror in one interdigitated array with dummies, resistors with dummies, the bandgap's pnp devices in a 3 x 3 common-centroid array | reference_vbg, bandgap voltage of the reference alone | 1.15 to 1.27 V | 1.2328 to 1.2356 V (CI on commit ceb40e3) |
+| disc | `layout/disc.tcl` | 545 x 400 | input and threshold pairs in one common-centroid row, tails in common centroid, DAC units in one array | disc_trip50, rising trip point at code 50 | 18 to 22 mV | 18.90 to 19.74 mV (CI on commit ceb40e3) |
 
-Each of these runs ended in SIGNOFF PASS. In the CI run on commit 118d9fb the core and the discriminator did, and that run had not reached the other three when this was written. The planted layout fault of shaper2, its left sense resistor with its terminals swapped, fails LVS. The hysteresis fault and the reference's kick fault are now patched into the layouts too, and the pole-zero dummy fault still fails LVS of the core. The input of the core runs from its pin on the bottom edge up a metal4 line over a vss plane and between vss guards, and crosses no routing channel. Its coupling to the bias and range lines fell from about 42 fF to 0.2 fF, as `doc/design_notes.rst` gives. The drawn discriminator is too slow. Its delay and the channel's hit delay miss their 10 ns limit once it is extracted and stand in `signoff/pending`.
+Each of these configurations ended in SIGNOFF PASS in the CI run on commit ceb40e3. Magic extracts every transistor finger as a device of its own, which made a channel testbench run about nine times slower than the netlists, so `make pex` merges the parallel fingers of each transistor into one instance (with m, and mult for the kit's mismatch spread) before the channel's configuration simulates it. R1's base in shaper1 is drawn as five units, whose contact heads added 1.7% to R1, and the units are now shorter in the layout and in the netlist alike, which brought the low-range peaking time at ss_hot from 80.87 to 80.04 ns. The input of the core runs from its pin on the bottom edge up a metal4 line over a vss plane and between vss guards, and crosses no routing channel. Its coupling to the bias and range lines fell from about 42 fF to 0.2 fF, as `doc/design_notes.rst` gives. The drawn discriminator is too slow. Its own delay (13.01 ns at ss_cold) and the channel's hit delay (13.99 ns at ss_cold) miss their 10 ns limit once it is extracted, against 9.24 and 9.84 ns from its netlist, and stand in `signoff/pending` until its output stage is redrawn beside the mirror load.
 
 ![core layout](doc/core_layout.png)
 ![shaper1 layout](doc/shaper1_layout.png)
@@ -117,7 +117,7 @@ Each of these runs ended in SIGNOFF PASS. In the CI run on commit 118d9fb the co
 ![reference layout](doc/reference_layout.png)
 ![disc layout](doc/disc_layout.png)
 
-Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the same CI run. A reference without its start-up kick device misses reference_startup. A bandgap without its start-up device reaches 1.9 to 38% of its vbg after either ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.49 to 0.02 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.47 to 6.92 mV/fC over the corners) and by model_gain_high, the model's own gain row.
+Six planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught in the CI run on commit ceb40e3. A reference without its start-up kick device misses reference_startup (7.6e-5% of its kick-started current at ff_cold). A bandgap without its start-up device reaches 2.1 to 8.3% of its vbg after the fast ramp and misses bandgap_start_fast. A discriminator whose hysteresis current is no longer steered by hit reads -0.16 to 0.41 mV of hysteresis and misses disc_hyst_min. A pole-zero unit drawn as a dummy fails LVS of the core. One high-range Cf unit left out of both the schematic and the layout passes LVS, and is caught twice: by gain_high on the transistors (6.59 to 7.03 mV/fC over the corners) and by model_gain_high, the model's own gain row (6.56 to 6.98 mV/fC). The sense resistor of shaper2 with its terminals swapped fails LVS of shaper2.
 
 The datasheet for a designer who places this channel is `doc/datasheet.rst`, with its plots.
 
