@@ -16,7 +16,8 @@ ELECTRON = 1.602176634e-19
 
 # Files whose subcircuits signoff supplies in $SIGNOFF_NETLIST
 CELL_FILES = {"inv.spice", "reference.spice", "core.spice", "shaper1.spice", "shaper2.spice", "disc.spice"}
-BLOCKS = {"core", "shaper1", "shaper2", "reference", "disc"}
+# Drawn blocks among them, whose netlists signoff may give from an extraction
+BLOCKS = {pathlib.Path(name).stem for name in CELL_FILES} - {"inv"}
 
 # Pulses and range changes of the core testbench. Each change is made once 5 us
 # after a pulse and once 2.5 us after one, with the pulse's start and range.
