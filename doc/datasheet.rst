@@ -147,35 +147,37 @@ lies below the baseline (hit high after en rises), then add the threshold you
 want in 2 mV steps. The hits testbench does exactly this and sets 10 codes
 (20 mV) above the baseline.
 
-=================================================  ==================  ===================  ==========
-Figure (CI on ceb40e3)                             Limit               Worst                Source
-=================================================  ==================  ===================  ==========
-DNL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.340 (sample 9)     extracted
-INL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.296 (sample 17)    extracted
-Monotonic, 20 samples at tt                        every sample        every sample         extracted
-Untrimmed trip point at code 40, 3 sigma           15 mV max           -13.0 mV             extracted
-20 mV threshold over -20 to 70 C                   1.5 mV max          0.40 mV (ff_hot)     extracted
-Hysteresis at codes 50, 128 and 250                2 to 6 mV           2.71 to 3.72 mV      extracted
-Delay on its own, full-scale shaped pulse          10 ns max           13.0 ns (ss_cold)    extracted
-Delay on the channel, full scale, 20 mV            10 ns max           14.0 ns (ss_cold)    extracted
-Time walk, twice the threshold to full scale       information         28.5 to 37.3 ns      extracted
-Dead time after four times full scale              information         0.26 to 0.65 us      extracted
-Hits per pulse, 1.5 times threshold to 4 x full    exactly one         one at every corner  extracted
-Hits at half the threshold                         none                none                 extracted
-Kick-back on outp or outn                          1 mV max            0.162 mV (tt)        extracted
-Load on outp and outn (.ac input admittance)       100 fF max          70.4 fF (ff_hot)     extracted
-Power with the bandgap, tt                         0.12 mW max         0.117 mW             extracted
-Phase margin, DAC reference amplifier              45 deg min          92.6 deg (ff_hot)    schematic
-Bandgap voltage                                    1.15 to 1.27 V      1.229 to 1.232 V     schematic
-Bandgap voltage of the drawn reference             1.15 to 1.27 V      1.233 to 1.236 V     extracted
-Bandgap drift over -20 to 70 C                     0.5% max            0.143% (ff_cold)     schematic
-Bandgap start time after a 10 us or 1 ms ramp      100 us max          8.9 us (ss_cold)     schematic
-=================================================  ==================  ===================  ==========
+=================================================  ==================  =================  ===================  ==========
+Figure (CI on ceb40e3)                             Limit               Typical (tt)       Worst                Source
+=================================================  ==================  =================  ===================  ==========
+DNL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.046 to 0.340     0.340 (sample 9)     extracted
+INL, codes 40 to 255, 20 samples at tt             0.5 LSB max         0.069 to 0.296     0.296 (sample 17)    extracted
+Monotonic, 20 samples at tt                        every sample        every sample       every sample         extracted
+Untrimmed trip point at code 40, 3 sigma           15 mV max           -10.3 to 7.3 mV    -13.0 mV             extracted
+20 mV threshold over -20 to 70 C                   1.5 mV max          0.20 mV            0.40 mV (ff_hot)     extracted
+Hysteresis at codes 50, 128 and 250                2 to 6 mV           3.55 to 3.65 mV    2.71 to 3.72 mV      extracted
+Delay on its own, full-scale shaped pulse          10 ns max           11.6 ns            13.0 ns (ss_cold)    extracted
+Delay on the channel, full scale, 20 mV            10 ns max           11.8 ns            14.0 ns (ss_cold)    extracted
+Time walk, twice the threshold to full scale       information         31.0 to 32.0 ns    28.5 to 37.3 ns      extracted
+Dead time after four times full scale              information         0.27 to 0.42 us    0.26 to 0.65 us      extracted
+Hits per pulse, 1.5 times threshold to 4 x full    exactly one         one                one at every corner  extracted
+Hits at half the threshold                         none                none               none                 extracted
+Kick-back on outp or outn                          1 mV max            0.162 mV           0.162 mV (tt)        extracted
+Load on outp and outn (.ac input admittance)       100 fF max          68.3 fF            70.4 fF (ff_hot)     extracted
+Power with the bandgap, tt                         0.12 mW max         0.117 mW           0.117 mW             extracted
+Phase margin, DAC reference amplifier              45 deg min          99.1 deg           92.6 deg (ff_hot)    schematic
+Bandgap voltage                                    1.15 to 1.27 V      1.232 V            1.229 to 1.232 V     schematic
+Bandgap voltage of the drawn reference             1.15 to 1.27 V      1.236 V            1.233 to 1.236 V     extracted
+Bandgap drift over -20 to 70 C                     0.5% max            0.132%             0.143% (ff_cold)     schematic
+Bandgap start time after a 10 us or 1 ms ramp      100 us max          4.6 us             8.9 us (ss_cold)     schematic
+=================================================  ==================  =================  ===================  ==========
 
 "extracted" rows are the drawn discriminator's own testbenches and the whole
-channel, every block extracted. The two delays miss their limit with the
-discriminator drawn (9.24 and 9.84 ns at ss_cold from its netlist, CI on
-3f27e06), because the wiring of its second stage and output slows the
+channel, every block extracted. For the mismatch rows the typical column gives
+the spread of the 20 samples at tt, and for the bandgap voltages the worst
+column gives the range over the five corners. The two delays miss their limit
+with the discriminator drawn (9.24 and 9.84 ns at ss_cold from its netlist, CI
+on 3f27e06), because the wiring of its second stage and output slows the
 output stage's 2 uA sink. They stand in ``signoff/pending`` until the output
 stage is redrawn. "schematic" rows come from loops opened in the netlist
 (disc_open, bandgap_open), which the drawn blocks cannot open. The drawn

@@ -743,6 +743,13 @@ CI time with every block drawn
   configurations. The rest went to the unit tests, the drawing and the
   extraction.
 
+Junction sizes on the wrong side of a merged finger
+  The first finger merge put each finger's drain and source in name order, so
+  that fingers turned round would join their twins, but kept the fingers'
+  ad/pd and as/ps where they were. A turned finger's source junction was then
+  counted on the drain. The sizes now swap with the terminals, and the test
+  case turns one finger round with unequal drain and source sizes.
+
 Supply rejection with every block drawn
   With every block extracted (CI on ceb40e3) the supply testbench gives 36 e on
   the low range and 64 e on the high range at worst (ff_hot), against 35 and
