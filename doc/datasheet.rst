@@ -97,7 +97,7 @@ Supply noise as input charge, 1 mV rms, high range  150 e max           49 e    
 Ready time after power-up                           1 ms max            150 us           400 us (ss_hot)      extracted
 Phase margin, CSA                                   55 deg min          67.4 deg         62.5 (ss_hot)        extracted
 Phase margin, CMFB                                  55 deg min          68.5 deg         66.2 (ff_cold)       extracted
-Range change, distance from baseline after 2 us     1% of full scale    0.016%           0.030% (ss_hot)      extracted
+Range change, residue after 2 us (sequence below)   1% of full scale    0.016%           0.030% (ss_hot)      extracted
 Range change, largest excursion, to the low range   information         -167 mV          -245 (ff_cold)       extracted
 Range change, largest excursion, to the high range  information         65 mV            171 (ff_cold)        extracted
 INL, 10 to 165 fC, high range                       1% (stretch)        0.103%           0.310% (ff_hot)      extracted
@@ -106,9 +106,11 @@ Model peak against the transistors, low range       3% max              1.63%   
 Model testbench failures                            0                   0                0                    model
 ==================================================  ==================  ===============  ===================  =========
 
-Gain and peaking time at tt are at 5 pF. Power is specified at tt. The other
-corners draw 4.15 mW (ss_cold), 5.31 mW (ss_hot), 7.07 mW (ff_cold) and
-7.91 mW (ff_hot). The full table of every row, with the schematic and the
+Gain and peaking time at tt are at 5 pF. The range-change residue is the
+distance from the baseline before each change, 2 us after it, in the channel
+testbench's sequence that the known limits give. Power is specified at tt.
+The other corners draw 4.15 mW (ss_cold), 5.31 mW (ss_hot), 7.07 mW
+(ff_cold) and 7.91 mW (ff_hot). The full table of every row, with the schematic and the
 model beside the extracted figures, is in the README. The model and the
 transistors agree at each corner as follows. The trim code is the one that the
 channel's trim run picked, and the model's parameters come from block runs at
@@ -139,8 +141,10 @@ on the outputs and one on the DAC's differential threshold, so the trip point
 is a ratio of like resistors. The DAC's unit current is the bandgap voltage
 over a res_high_po resistor, so the LSB does not drift with temperature. When
 hit rises, 2.5 units of DAC current move the threshold down, which gives the
-hysteresis. en = 0 holds hit low. The bandgap in the reference block gives
-vbg (1.23 V) and ibd (2 uA PTAT).
+hysteresis. With the drawn discriminator at the slow cold corner (ss, 1.7 V,
+-20 C), a slow crossing of the threshold, such as a drifting baseline, can make
+hit switch more than once. en = 0 holds hit low. The bandgap in the reference
+block gives vbg (1.23 V) and ibd (2 uA PTAT).
 
 Calibrate each channel once, at rest: find the highest code whose threshold
 lies below the baseline (hit high after en rises), then add the threshold you
@@ -290,9 +294,11 @@ model holds the code that its parameters were taken at, and has no trim pins.
 The discriminator (``pavcsa_disc``, placed inside ``pavcsa_model``) compares
 v(outp) - v(outn) with DISC_TRIP40_MV + (th - 40) x DISC_LSB_MV + TRIP_OFFSET_MV.
 hit rises once the output is above the threshold and falls once it is below the
-threshold less DISC_HYST_MV, in both cases DISC_DELAY_NS after the crossing. The
-crossing is placed on a straight line between the model's samples, so the delay
-does not come in whole steps. While en is 0, hit is held low and the comparator
+threshold less DISC_HYST_MV, in both cases DISC_DELAY_NS after the crossing.
+The drawn discriminator can switch more than once on a slow crossing of the
+threshold at the slow cold corner, which the model does not show. The crossing
+is placed on a straight line between the model's samples, so the delay does
+not come in whole steps. While en is 0, hit is held low and the comparator
 keeps following the output, so hit is high at once when en rises on an output
 above the threshold. An unknown th, en or range gives an unknown hit at once.
 ``benches/model_disc.sp`` measures the figures on the disc's netlist at the
@@ -339,11 +345,16 @@ Known limits
   expects 0.76 to 1.32 (the trim sweep plotted above, extracted core),
   so a channel near the boundary of two codes can be trimmed one code off.
 - A range change puts a pulse on the output. In the channel testbench
-  (every block extracted, CI on ceb40e3) a change to the low range 2.5 us
-  after a full-scale pulse gives -167 mV at tt and up to -245 mV at ff_cold
-  (30% of full scale), and a change to the high range 2.5 us after one gives
-  65 mV at tt and up to 171 mV at ff_cold. The output is back within 0.03% of
-  full scale 2 us after the change, so discard the events of the first 2 us.
+  (every block extracted, CI on ceb40e3) the high range is held from
+  power-up, and a change to the low range 2.5 us after a full-scale pulse
+  gives -167 mV at tt and up to -245 mV at ff_cold (30% of full scale). A
+  change to the high range 2.5 us after the next full-scale pulse, and 5 us
+  after the change to the low range, gives 65 mV at tt and up to 171 mV at
+  ff_cold. In that sequence the residue 2 us after a change is at most
+  0.030% of full scale (ss_hot), after the change to the high range. A
+  change to the high range from a low range held since power-up leaves a
+  larger residue 2 us after the change. Discard the events of the first 2 us
+  after a change.
 - In the model run at tt (``make plots`` on 2a6bb2a, extracted core) the model
   gives -118 mV for the change to the low range, where the transistors give
   -120 mV, and -16 mV for the change to the high range, where they give 4 mV.

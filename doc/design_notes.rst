@@ -609,14 +609,30 @@ Scan window lost a mismatch sample
   Each ramp is now centred on the last code's offset and spans 9 mV under to
   4 mV over.
 
-Hit chattered on a slow ramp at ss_cold
+Hit chattered on a slow ramp at ss_cold (open on the drawn block)
   The model testbench's block run at ss_cold saw hit rise at 203.21 mV on a
   2 mV/us ramp at code 140, fall 10 ns later and rise again 8 ns after that.
   The gates of the hysteresis switches couple their charge into thp and thn
   in the direction that raises the threshold, and the 25 nA hysteresis current
   needs about 40 ns to outweigh it. Half-size dummy devices on thp and thn,
-  driven by the opposite phase, return the charge. The same run then gave one
-  clean edge at 203.19 mV and a fall at 199.86 mV.
+  driven by the opposite phase, return the charge. On the netlist the same run
+  then gave one clean edge at 203.19 mV and a fall at 199.86 mV. The dummies
+  were checked on the netlist only.
+
+  The drawn discriminator still switches more than once on a slow ramp at
+  ss_cold. A scratch deck on commit d11fa52, not committed, ran the disc
+  extracted by ``signoff extract`` with its fingers merged, the bandgap from
+  its netlist as in the disc testbenches, code 50, 10 fF on hit and a ramp of
+  1 mV/us with a time step of at most 1 ns: hit rose three times within
+  108 ns on the extracted block and once on the netlist in the same deck.
+  That extraction couples hit into thp with 0.65 fF and into thn with
+  0.26 fF, and gives thp 231 fF to vdd, 562 fF to km and 342 fF to pgate,
+  where thn has 3.6 fF to vdd and none to km or pgate. The dummies were
+  sized for the netlist and do not account for either. Which of these
+  dominates was not isolated. The testbenches did not see it: the hysteresis
+  testbench's fine ramp runs with a time step of its ramp time over 400
+  (25 ns), and the ramp script reads only the first crossing each way. The
+  hits testbench's shaped pulses give one hit each at every corner.
 
 Untrimmed trip point and INL under mismatch
   After the faster second stage, 20 mismatch samples at tt gave a trip point

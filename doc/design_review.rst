@@ -134,4 +134,7 @@ their netlists, core extracted).
     draw                                                   its own configuration; the wire loads between        against the channel are open until the
                                                            blocks sit in a testbench include; the load is read  tile is drawn
                                                            as input admittance
+31  Hit switches more than once on a slow        medium    open: the dummies cancel the switches' charge on     no row; the README and the datasheet
+    threshold crossing at ss_cold, drawn                   the netlist only; the drawn thp and thn are not      state it
+                                                           balanced
 ==  ===========================================  ========  ===================================================  ==========================================

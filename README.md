@@ -91,7 +91,7 @@ The margin is the extracted figure's distance to the limit, and for the model's 
 | Bandgap supply current at typical | ≤ 8 uA | 6.775 uA (tt) | from the netlist |  | 1.225 uA | met |
 | Phase margin, bandgap amplifier | ≥ 45 deg | 65.89 deg (ss_hot) | from the netlist |  | 20.89 deg | met |
 
-Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The model's gain is at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 2 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin of the specification's rows (80.04 ns against 80.5 ns), because the trim has reached code 0 there and the peaking time rises from 27 to 70 C. The power rows include the bandgap and the discriminator and hold at typical alone, where every one of the 20 mismatch samples draws 6.17 mW or less. The fast corners draw up to 7.91 mW.
+Rows taken at 5 pF and 10 pF (gain, ratio, undershoot, tail, range change) judge the worse of the two. The range-change rows are read 2 us after each change of the channel testbench's sequence, in which every change follows a full-scale pulse by 2.5 us and the change to the high range comes 5 us after the change to the low range. A change to the high range from a low range held since power-up leaves a larger residue (the datasheet, Known limits). The model's gain is at 5 pF, and its ENC at 10 pF from the block runs' .noise. The trim runs at 27 C and 1.8 V and picks code 2 at tt, code 0 at the slow corners and code 6 at the fast ones. The low-range peaking time at ss_hot has the least margin of the specification's rows (80.04 ns against 80.5 ns), because the trim has reached code 0 there and the peaking time rises from 27 to 70 C. The power rows include the bandgap and the discriminator and hold at typical alone, where every one of the 20 mismatch samples draws 6.17 mW or less. The fast corners draw up to 7.91 mW.
 
 The supply rows put 1 mV rms of white noise from 10 kHz to 100 MHz on vdd and give the output noise it causes as an input charge at 10 pF. The ready time is read after the supply reaches 1.7 V, for a 10 us and a 1 ms ramp. The high-range stretch row stays unmet with three attempts recorded in `doc/design_notes.rst`: on the high range 165 fC reaches shaper1's output at the same swing as 40 fC does on the low range, so every later stage counts 4.1 times more in electrons.
 
@@ -150,7 +150,7 @@ You need the tools that CI uses: ngspice 45, Magic, Icarus Verilog 13, Python 3 
 | outp, outn | output | differential output, common mode at vdd/2, 2 pF load each |
 | th0 .. th7 | input | discriminator threshold code, th0 the LSB; the threshold is (code - 40) x 2 mV of v(outp) - v(outn) |
 | en | input | 1 enables hit, 0 holds it low |
-| hit | output | CMOS, high while v(outp) - v(outn) is above the threshold, low again below the threshold minus the hysteresis |
+| hit | output | CMOS, high while v(outp) - v(outn) is above the threshold, low again below the threshold minus the hysteresis; with the drawn discriminator at the slow cold corner, a slow crossing of the threshold (a drifting baseline) can make hit switch more than once |
 
 ## Files
 
