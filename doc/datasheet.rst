@@ -110,8 +110,8 @@ Gain and peaking time at tt are at 5 pF. The range-change residue is the
 distance from the baseline before each change, 2 us after it, in the channel
 testbench's sequence that the known limits give. Power is specified at tt.
 The other corners draw 4.15 mW (ss_cold), 5.31 mW (ss_hot), 7.07 mW
-(ff_cold) and 7.91 mW (ff_hot). The full table of every row, with the schematic and the
-model beside the extracted figures, is in the README. The model and the
+(ff_cold) and 7.91 mW (ff_hot). The full table of every row, with the
+schematic and the model beside the extracted figures, is in the README. The model and the
 transistors agree at each corner as follows. The trim code is the one that the
 channel's trim run picked, and the model's parameters come from block runs at
 that code.

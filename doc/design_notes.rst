@@ -632,7 +632,8 @@ Hit chattered on a slow ramp at ss_cold (open on the drawn block)
   dominates was not isolated. The testbenches did not see it: the hysteresis
   testbench's fine ramp runs with a time step of its ramp time over 400
   (25 ns), and the ramp script reads only the first crossing each way. The
-  hits testbench's shaped pulses give one hit each at every corner.
+  hits testbench's shaped pulses give one hit each at every corner (every
+  block extracted, CI on ceb40e3).
 
 Untrimmed trip point and INL under mismatch
   After the faster second stage, 20 mismatch samples at tt gave a trip point
